@@ -1,0 +1,1 @@
+"""Measurements and tester procedure of the readout channel."""

@@ -1,0 +1,122 @@
+"""Pulse, baseline and settling measurements."""
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .waveform import MeasurementError
+
+# A stuck, runt or unfinished pulse adds this to the count, so it never reads as one clean pulse.
+FAULT_WEIGHT = 10
+
+
+@dataclass
+class Pulses:
+    complete: int = 0
+    widths: list = field(default_factory=list)
+    rises: list = field(default_factory=list)
+    faults: list = field(default_factory=list)
+
+    @property
+    def figure(self):
+        return self.complete + FAULT_WEIGHT * len(self.faults)
+
+
+def crossings(time, signal, level):
+    """Times where signal crosses level upwards and downwards, by linear interpolation."""
+    above = signal > level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    ups, downs = [], []
+    for index in change:
+        fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+        moment = time[index] + fraction * (time[index + 1] - time[index])
+        (ups if above[index + 1] else downs).append(moment)
+    return ups, downs
+
+
+def count_pulses(time, output, vdd, start=None, stop=None):
+    """Complete logic pulses of `output` in a window, with every fault found.
+
+    A complete pulse rises through 10%, 50% and 90% of vdd and falls back through all three.
+    Faults: output high at the window's start or end, and a runt (a 50% crossing that misses 10% or 90%).
+    """
+    if vdd <= 0:
+        raise MeasurementError("vdd must be positive")
+    time, output = np.asarray(time, float), np.asarray(output, float)
+    if len(time) != len(output) or len(time) < 3:
+        raise MeasurementError("time and output differ in length or are too short")
+    keep = np.ones(len(time), bool)
+    if start is not None:
+        keep &= time >= start
+    if stop is not None:
+        keep &= time <= stop
+    time, output = time[keep], output[keep]
+    if len(time) < 3:
+        raise MeasurementError("the window holds too few points")
+    result = Pulses()
+    low, middle, high = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
+    if output[0] > middle:
+        result.faults.append(f"high at the start ({time[0]:.3e} s)")
+    ups, downs = crossings(time, output, middle)
+    for rise in ups:
+        falls = [moment for moment in downs if moment > rise]
+        if not falls:
+            result.faults.append(f"rose at {rise:.3e} s and never fell")
+            continue
+        fall = falls[0]
+        inside = (time > rise) & (time < fall)
+        before = time <= rise
+        peak = output[inside].max() if inside.any() else max(output[np.searchsorted(time, rise)], middle)
+        earlier = output[before][-50:].min() if before.any() else output[0]
+        after = output[time >= fall]
+        later = after[:50].min() if len(after) else output[-1]
+        if peak < high or earlier > low or later > low:
+            result.faults.append(f"runt between {rise:.3e} s and {fall:.3e} s")
+            continue
+        result.complete += 1
+        result.rises.append(rise)
+        result.widths.append(fall - rise)
+    return result
+
+
+def baseline(time, signal, moment, span):
+    """Mean of a signal over the span that ends at moment."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    window = (time >= moment - span) & (time <= moment)
+    if window.sum() < 2:
+        raise MeasurementError(f"no samples in the {span:.3g} s before {moment:.3g} s")
+    return float(np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def peaking_time(time, signal, start, stop):
+    """Time from the hit's start to the largest excursion above the baseline at the start."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 3:
+        raise MeasurementError("the peaking window holds too few points")
+    level = np.interp(start, time, signal)
+    rise = signal[window] - level
+    index = int(np.argmax(rise))
+    if rise[index] <= 0:
+        raise MeasurementError("the signal never rises above its level at the start")
+    if index == len(rise) - 1:
+        raise MeasurementError("the signal still rises at the end of the window")
+    return float(time[window][index] - start), float(rise[index])
+
+
+def settle_time(time, signal, final, band, limit):
+    """Time after which the signal stays within band of final, up to limit.
+
+    Returns the last moment outside the band. A signal still outside it at the limit raises.
+    """
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if band <= 0:
+        raise MeasurementError("the band must be positive")
+    window = time <= limit
+    if window.sum() < 3:
+        raise MeasurementError("the record ends before it shows settling")
+    outside = np.abs(signal[window] - final) > band
+    if outside[-1]:
+        raise MeasurementError(f"the signal is still {signal[window][-1] - final:+.3g} from its final value at {limit:.3g} s")
+    if not outside.any():
+        return float(time[0])
+    return float(time[window][np.nonzero(outside)[0][-1] + 1])

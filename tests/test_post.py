@@ -1,0 +1,124 @@
+"""Figures left to Python"""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from readout import post
+from readout.waveform import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+
+
+# Group the noise by block and class
+def test_noise_groups_sum_parts_only():
+    groups = post.noise_groups((CASES / "noise_report.txt").read_text().splitlines())
+    assert groups["preamp_nmos"] == pytest.approx(1e-8 + 9e-8)
+    assert groups["preamp_resistor"] == pytest.approx(4e-8)
+    assert groups["shaper_pmos"] == pytest.approx(4e-8)
+    assert groups["bench_resistor"] == pytest.approx(1e-8)
+    assert math.sqrt(sum(groups.values())) == pytest.approx(math.sqrt(1.9e-7))
+
+
+def test_noise_groups_refuse_empty_and_garbled():
+    with pytest.raises(MeasurementError, match="no device"):
+        post.noise_groups(["onoise_total = 1e-3", "something else"])
+    with pytest.raises(MeasurementError, match="not understood"):
+        post.noise_groups(["onoise_total_n.xchannel.xpre.xm1.nsg13_lv_nmos_idid = abc"])
+    with pytest.raises(MeasurementError, match="no known class"):
+        post.noise_groups(["onoise_total_n.xchannel.xpre.q1 = 1e-3"])
+
+
+def write(path, time, *signals):
+    rows = [" ".join(f"{value:.9e}" for pair in zip([moment] * len(signals), values) for value in pair)
+            for moment, values in zip(time, zip(*signals))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.fixture
+def place(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    return tmp_path
+
+
+def logic(time, edges):
+    output = np.zeros_like(time)
+    for rise, fall in edges:
+        output += 1.2 * (np.clip((time - rise) / 1e-9, 0, 1) - np.clip((time - fall) / 1e-9, 0, 1))
+    return output
+
+
+# Count the hit's pulses
+@pytest.mark.parametrize("edges, expected", [([(300e-9, 330e-9)], 1), ([], 0),
+                                             ([(300e-9, 330e-9), (400e-9, 420e-9)], 2)])
+def test_hit_counts(place, capsys, edges, expected):
+    time = np.linspace(0, 1.2e-6, 2401)
+    write(place / "hit_out.txt", time, logic(time, edges))
+    post.hit(place)
+    assert f"pulses = {expected}" in capsys.readouterr().out
+
+
+# Settle the start-up baseline
+def startup_case(place, tau, hold=0.70, final_mv=2.0):
+    time = np.linspace(0, 1.1e-3, 11001)
+    difference = (final_mv - 100.0 * np.exp(-time / tau)) / 1000
+    output = logic(time, [(1.0501e-3, 1.0502e-3 + 25e-9)])
+    write(place / "startup_out.txt", time, output, difference)
+    (place / "run.log").write_text(f"final_baseline_mv = {final_mv}\ngain_mv_per_fc = 3.2\n"
+                                   f"final_hold_v = {hold}\nfinal_vref_v = 0.70\n")
+
+
+def test_startup_settles(place, capsys):
+    startup_case(place, 100e-6)
+    post.startup(place)
+    out = capsys.readouterr().out
+    settle = float(out.split("settle_us = ")[1].split()[0])
+    assert settle == pytest.approx(100 * math.log(100 / 1.6), rel=0.01)
+    assert "pulses = 1" in out
+
+
+def test_startup_slow_restorer_fails(place):
+    startup_case(place, 400e-6)
+    with pytest.raises(MeasurementError, match="still"):
+        post.startup(place)
+
+
+def test_startup_out_of_range_fails(place):
+    startup_case(place, 100e-6, hold=0.95)
+    with pytest.raises(MeasurementError, match="linear range"):
+        post.startup(place)
+
+
+def test_startup_missing_figure_fails(place):
+    startup_case(place, 100e-6)
+    (place / "run.log").write_text("final_baseline_mv = 2\n")
+    with pytest.raises(MeasurementError):
+        post.startup(place)
+
+
+# Time the shaped pulse and the output
+def test_pulse_peaking_and_width(place, capsys):
+    time = np.linspace(0, 1.2e-6, 12001)
+    elapsed = np.clip(time - 200e-9, 0, None)
+    difference = 0.01 + 0.5 * (elapsed / 14e-9) * np.exp(1 - elapsed / 14e-9)
+    output = logic(time, [(205e-9, 255e-9)])
+    write(place / "pulse_out.txt", time, output, difference)
+    post.pulse(place)
+    out = capsys.readouterr().out
+    assert float(out.split("peaking_ns = ")[1].split()[0]) == pytest.approx(14.0, abs=0.2)
+    assert float(out.split("width_ns = ")[1].split()[0]) == pytest.approx(50.0, abs=0.3)
+
+
+def test_pulse_without_output_fails(place):
+    time = np.linspace(0, 1.2e-6, 1201)
+    write(place / "pulse_out.txt", time, np.zeros_like(time), np.zeros_like(time))
+    with pytest.raises(MeasurementError):
+        post.pulse(place)
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasurementError):
+        post.folder()
