@@ -57,7 +57,7 @@ tran 0.2n 5u 0 1n
 let difference = v(xchannel.amplifiedp) - v(xchannel.amplifiedn)
 meas tran baseline_before avg difference from=400n to=500n
 meas tran baseline_after avg difference from=4.5u to=4.52u
-let baseline_shift_fc = abs(baseline_after - baseline_before)/calibration_gain
+let baseline_shift_fc = abs(baseline_after - baseline_before)/tran1.calibration_gain
 print baseline_shift_fc
 wrdata rate_out.txt v(out_buffered)
 .endc

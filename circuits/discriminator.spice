@@ -2,21 +2,21 @@
 .subckt discriminator inp inn thp thn trimp trimn ibias ihyst out vdd vss
 
 * Bias references
-xbias ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA reference, unit of the tails below
+xbias ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 10 uA reference, two 4u/2u fingers; every tail below is a whole number of these fingers
 xhystbias ihyst ihyst vss vss sg13_lv_nmos w=9u l=4u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u $ 5 uA reference, nine 1u/4u fingers
 
 * Tail currents
-xtailin tail_input ibias vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 40 uA; low Vds,sat for inputs down to 0.55 V
-xtailth tail_threshold ibias vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 40 uA, same as the input tail so both pairs match
+xtailin tail_input ibias vss vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 40 uA; 2 um long so the input common mode moves the current little
+xtailth tail_threshold ibias vss vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 40 uA, same as the input tail so both pairs match
 xtailhy tail_hysteresis ihyst vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ 1.11 uA, two of the nine reference fingers
 
 * Input pair
-xinp sum_a inp tail_input vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ 16 um2 for matching; wide for weak inversion at 0.55 V
-xinn sum_b inn tail_input vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ as xinp
+xinp sum_a inp tail_input vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 16 um2 for matching; wide for weak inversion at 0.55 V
+xinn sum_b inn tail_input vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xinp
 
 * Threshold pair, crossed onto the same loads
-xthp sum_b trimp tail_threshold vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ copy of the input pair, so the trip is taken at unit gain
-xthn sum_a trimn tail_threshold vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ as xthp
+xthp sum_b trimp tail_threshold vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ copy of the input pair, so the trip is taken at unit gain
+xthn sum_a trimn tail_threshold vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xthp
 
 * Trim resistors
 * The DAC and the hysteresis currents move the threshold by I*R in these resistors, so the
@@ -29,7 +29,7 @@ xloada vdd sum_a vss rppd w=2u l=77u b=0 $ 10 kOhm: 0.4 V drop at 40 uA, wide fo
 xloadb vdd sum_b vss rppd w=2u l=77u b=0 $ as xloada
 
 * Second stage
-xsecondtail tail_second ibias vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 40 uA, 4x reference, for stage-two bandwidth
+xsecondtail tail_second ibias vss vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 40 uA, for stage-two bandwidth
 xseconda mirror sum_a tail_second vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 16 um2 so its offset, divided by the first gain, stays small; long for gain
 xsecondb second sum_b tail_second vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as xseconda
 xmirrord mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ short for a small load on the second stage
@@ -37,7 +37,7 @@ xmirroro second mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p p
 
 * Third stage
 xthird third second vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ copy of a mirror device at its current, so it trips with stage two balanced
-xthirdsink third ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 20 uA, the current of one mirror device
+xthirdsink third ibias vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 20 uA, the current of one mirror device
 
 * Output inverters
 xinvan active_n third vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the output inverter, keeper and hysteresis driver
@@ -56,7 +56,7 @@ xkeepp third active_n vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051
 * Hysteresis levels
 * The steering pair needs a fixed gate for the shift device and a driven gate about
 * 0.2 V above it for the dump device. A diode gives the first, a resistor the step.
-xlevelsink level_pbias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA, half the reference
+xlevelsink level_pbias ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA, one finger
 xlevelpdiode level_pbias level_pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA PMOS reference
 xlevelsource level_high level_pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA into the level stack
 xlevelstep level_high level_shift vss rppd w=1u l=154u b=0 $ 40 kOhm, 0.2 V step at 5 uA

@@ -71,6 +71,12 @@ xsource4_15 cell4 bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p p
 xswitch4p outp t4_bar cell4 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch; triode drop negligible at the bit current
 xswitch4n outn t4 cell4 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xswitch4p
 
+* Centre the range
+* A 5 fC pulse needs several mV of overdrive to trip the discriminator within its short top, so
+* mid-code would sit 1.1 to 1.8 fC high (trim bench, no mismatch, 27 C, each process). A fixed
+* 11-unit current into outn lowers the threshold by 4.3 mV, 1.2 to 1.7 fC at the corners' gains.
+xcentre outn bias_p vdd vdd sg13_lv_pmos w=11u l=8u ng=11 as=2.04p ad=1.7p ps=16.1u pd=13.4u $ 11 unit fingers, 1.6 uA
+
 * Wire-load estimates
 Cwire_bias_p bias_p vss 20f
 Cwire_bias_mid bias_mid vss 3f

@@ -3,23 +3,27 @@ import os
 import re
 import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .measure import count_pulses
 from .ngspice import Session
+from .spice import kit_root
 from .tester import CODES, Step, Tester, TrimError
 
 ROOT = Path(__file__).resolve().parent.parent
 CALIBRATION_FC = 50.0
-HIT = 200e-9
-BEFORE, AFTER = 20e-9, 130e-9
+HIT = 100e-9
+BEFORE, AFTER = 10e-9, 45e-9
+RECORD = HIT + AFTER + 10e-9
 DETECTOR_PF = 56.0
 TRIM_TEMP, TRIM_VDD = 27.0, 1.2
 
 # The diffamp's output resistance, seen by the search instance's inputs
 DRIVE_OHM = 5000.0
+
 
 
 def environment(name):
@@ -49,7 +53,48 @@ def channel_deck(header, netlist):
         ".end", ""])
 
 
-def search_deck(header, netlist):
+def pwl_points(time, sides, tolerance=150e-6):
+    """Indices of a pwl list that follows every side within tolerance volts.
+
+    The tolerance applies to the 50 fC record; at the 5 fC threshold it is ten times smaller,
+    about 0.005 fC.
+
+    Both sides share the points, since each point of a pwl source is a breakpoint of the run.
+    """
+    kept, start = [0], 0
+    while start < len(time) - 1:
+        end = start + 1
+        while end + 1 < len(time):
+            span = slice(start, end + 2)
+            error = max(np.abs(np.interp(time[span], [time[start], time[end + 1]], [values[start], values[end + 1]])
+                               - values[span]).max() for values in sides)
+            if error > tolerance:
+                break
+            end += 1
+        kept.append(end)
+        start = end
+    return kept
+
+
+@dataclass
+class Pulse:
+    """The 50 fC pulse at the discriminator inputs, as deviations from their baselines."""
+    time: np.ndarray
+    positive: np.ndarray
+    negative: np.ndarray
+    base_positive: float
+    base_negative: float
+
+    @property
+    def swing(self):
+        return (self.positive - self.negative).max()
+
+
+def search_deck(header, netlist, pulse):
+    """The discriminator and DAC, driven by a recorded pulse scaled to a charge.
+
+    A step changes only a gain and DC values, because ngspice garbled long pwl lists given by alter.
+    """
     stdcell = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     lines = ["Trim bench search instance", f".include {header}", f".include {netlist}", f".include {stdcell}",
              f"vsupply vdd 0 {TRIM_VDD}"]
@@ -59,97 +104,144 @@ def search_deck(header, netlist):
               "rthp threshold_p vth_p 200", "rthn threshold_n vth_n 200"]
     for bit in range(5):
         lines += [f"vtrim{bit} code{bit} 0 0", f"rtrim{bit} code{bit} trim{bit} 1k"]
-    lines += ["vdrivep rawp 0 pwl(0 0.7 1u 0.7)", "vdriven rawn 0 pwl(0 0.7 1u 0.7)",
-              f"rdrivep rawp inp {DRIVE_OHM}", f"rdriven rawn inn {DRIVE_OHM}",
+
+    # Drive the pulse on its baselines
+    kept = pwl_points(pulse.time, (pulse.positive, pulse.negative))
+    for side, node in (("positive", "rawp"), ("negative", "rawn")):
+        values = getattr(pulse, side)
+        points = "\n".join(f"+ {pulse.time[index]:.6e} {values[index]:.8f}" for index in kept)
+        lines += [f"vdeviation{side} deviation{side} 0 pwl(", points, "+ )",
+                  f"escale{side} {node} base{side} deviation{side} 0 0",
+                  f"vbase{side} base{side} 0 {getattr(pulse, 'base_' + side):.9f}"]
+    lines += [f"rdrivep rawp inp {DRIVE_OHM}", f"rdriven rawn inn {DRIVE_OHM}",
               "csensep inp 0 20f", "csensen inn 0 20f",
               "xdisc inp inn vth_p vth_n trimp trimn ib_disc ib_hyst out vdd 0 discriminator",
               "xdac trim0 trim1 trim2 trim3 trim4 trimp trimn ib_dac vdd 0 trimdac",
               "xbuffer out_buffered out vdd 0 sg13g2_buf_1", "cwire out_buffered 0 50f",
-              ".options method=gear reltol=1e-4", ".end", ""]
+              # The default reltol gives the same trips to 0.01 fC in a fifth less time.
+              ".options method=gear", ".end", ""]
     return "\n".join(lines)
 
 
 class SpiceChannel:
-    """The channel and a second discriminator with DAC in one ngspice session, for one sample."""
+    """The channel and a second discriminator with DAC in one ngspice session, for one sample.
+
+    The channel is recorded at each condition first. The search instance is then loaded with one
+    condition's pulse at a time; each load draws the same mismatch from the sample's seed, and a
+    check of its operating point at a fixed state makes sure of that.
+    """
+
+    # Nodes whose operating point shows the search instance's mismatch
+    SIGNATURE = ("xdisc.sum_a", "xdisc.sum_b", "xdisc.second", "xdac.bias_p", "xdac.cell4", "xdac.cell0")
 
     def __init__(self, folder, header, netlist, log=print):
         self.folder = Path(folder)
+        self.header, self.netlist = header, netlist
         self.log = log
         self.session = Session()
-        self.session.command(f"setcs sourcepath = ( $sourcepath {ROOT} )")
-        for name, text in (("channel.cir", channel_deck(header, netlist)), ("search.cir", search_deck(header, netlist))):
-            (self.folder / name).write_text(text)
-            self.session.load(self.folder / name)
+        self.pulses = []
+        self.searching = False
+        self.signature = None
+
+        # Load the kit's compact models by hand, since the shared library reads no start-up file here
+        for line in ("set num_threads=1", "set ng_nomodcheck", f"setcs sourcepath = ( $sourcepath {ROOT} )"):
+            self.session.command(line)
+        for path in sorted((kit_root() / "libs.tech/ngspice/osdi").glob("*.osdi")):
+            self.session.command(f"osdi {path}")
+        (self.folder / "channel.cir").write_text(channel_deck(header, netlist))
+        self.session.load(self.folder / "channel.cir")
         self.vdd = TRIM_VDD
         self.stop_time = BEFORE + AFTER
 
-    # Set temperature and supply on both circuits
-    def condition(self, temp, vdd):
-        self.vdd = vdd
-        for circuit in (1, 2):
-            self.session.command(f"setcirc {circuit}")
-            self.session.command(f"option temp={temp}")
-            self.session.command(f"alter vsupply dc={vdd}")
+    # Set temperature and supply of the current circuit
+    def _condition(self, temp, vdd):
+        self.session.command(f"option temp={temp}")
+        self.session.command(f"alter vsupply dc={vdd}")
 
     # Record the shaped pulse at the discriminator input
-    def record(self):
-        self.session.command("setcirc 1")
-        self.session.command("tran 0.2n 600n 0 1n")
+    def record(self, temp, vdd):
+        """Record the channel's 50 fC pulse at a condition; returns its index."""
+        if self.searching:
+            raise TrimError("the channel must be recorded before the search instance is loaded")
+        self._condition(temp, vdd)
+        self.session.command(f"tran 0.2n {RECORD} 0 1n")
         time = self.session.vector("time")
         positive = self.session.vector("xchannel.amplifiedp")
         negative = self.session.vector("xchannel.amplifiedn")
-        if time[-1] < 600e-9 * (1 - 1e-6):
+        if time[-1] < RECORD * (1 - 1e-6):
             raise TrimError(f"the channel run stopped at {time[-1]:.4g} s")
         before = (time > HIT - 50e-9) & (time < HIT)
-        self.base_positive, self.base_negative = positive[before].mean(), negative[before].mean()
+        base_positive, base_negative = positive[before].mean(), negative[before].mean()
         window = (time >= HIT - BEFORE) & (time <= HIT + AFTER)
-        self.time = time[window] - (HIT - BEFORE)
-        self.positive, self.negative = positive[window], negative[window]
-        difference = (self.positive - self.base_positive) - (self.negative - self.base_negative)
-        self.swing = difference.max()
-        if self.swing <= 0:
+        pulse = Pulse(time=time[window] - (HIT - BEFORE), positive=positive[window] - base_positive,
+                      negative=negative[window] - base_negative, base_positive=float(base_positive),
+                      base_negative=float(base_negative))
+        if pulse.swing <= 0:
             raise TrimError("the channel gave no positive pulse at the discriminator input")
-        self.gain_v_per_fc = self.swing / CALIBRATION_FC
-        self.log(f"channel: baseline {1000 * (self.base_positive - self.base_negative):+.3f} mV, "
-                 f"gain {1000 * self.gain_v_per_fc:.3f} mV/fC")
+        self.log(f"channel at {temp:g} C, {vdd:g} V: baseline {1000 * (base_positive - base_negative):+.3f} mV, "
+                 f"gain {1000 * pulse.swing / CALIBRATION_FC:.3f} mV/fC")
+        self.pulses.append(pulse)
+        return len(self.pulses) - 1
 
-    # Set the 5 fC threshold from the recorded gain
+    # Load the search instance with one recorded pulse
+    def _load_search(self, pulse):
+        if self.searching:
+            self.session.command("remcirc")
+        (self.folder / "search.cir").write_text(search_deck(self.header, self.netlist, pulse))
+        self.session.load(self.folder / "search.cir")
+        self.searching = True
+
+        # Check the mismatch at a fixed state: 27 C, 1.2 V, code 16, inputs at 0.78 V
+        self._condition(TRIM_TEMP, TRIM_VDD)
+        for bit in range(5):
+            self.session.command(f"alter vtrim{bit} dc={TRIM_VDD * ((16 >> bit) & 1)}")
+        for side in ("positive", "negative"):
+            self.session.command(f"alter vbase{side} dc=0.78")
+        self.session.command("op")
+        signature = np.array([self.session.vector(name)[0] for name in self.SIGNATURE])
+        if self.signature is None:
+            self.signature = signature
+        elif np.abs(signature - self.signature).max() > 1e-7:
+            raise TrimError("the reloaded search instance drew other mismatch: "
+                            f"{np.abs(signature - self.signature).max():.3g} V apart")
+        for side in ("positive", "negative"):
+            self.session.command(f"alter vbase{side} dc={getattr(pulse, 'base_' + side):.9f}")
+
+    # Drive one recorded pulse at its condition
+    def use(self, index, temp, vdd):
+        self.pulse = self.pulses[index]
+        self._load_search(self.pulse)
+        self.vdd = vdd
+        self._condition(temp, vdd)
+
+    # Set the threshold level from the pulse's gain
     def set_threshold(self, charge_fc):
-        self.session.command("setcirc 2")
-        threshold = charge_fc * self.gain_v_per_fc
+        threshold = charge_fc * self.pulse.swing / CALIBRATION_FC
         self.session.command(f"alter vthp dc={0.7 + threshold / 2}")
         self.session.command(f"alter vthn dc={0.7 - threshold / 2}")
-
-    @staticmethod
-    def _points(time, values):
-        return "[ " + " ".join(f"{moment:.6e} {value:.6e}" for moment, value in zip(time, values)) + " ]"
 
     def step(self, code, charge_fc):
         if not 0 <= code < CODES:
             raise TrimError(f"code {code} is out of range")
         session = self.session
-        session.command("setcirc 2")
         for bit in range(5):
             session.command(f"alter vtrim{bit} dc={self.vdd * ((code >> bit) & 1)}")
-        scale = charge_fc / CALIBRATION_FC
-        positive = self.base_positive + scale * (self.positive - self.base_positive)
-        negative = self.base_negative + scale * (self.negative - self.base_negative)
-        session.command(f"alter @vdrivep[pwl] = {self._points(self.time, positive)}")
-        session.command(f"alter @vdriven[pwl] = {self._points(self.time, negative)}")
-        session.command(f"tran 0.1n {self.stop_time} 0 0.5n")
+        for side in ("positive", "negative"):
+            session.command(f"alter escale{side} gain={charge_fc / CALIBRATION_FC:.9f}")
+        session.command(f"tran 0.5n {self.stop_time} 0 1n")
         time = session.vector("time")
         output = session.vector("out_buffered")
         drive = session.vector("rawp") - session.vector("rawn")
         levels = [session.vector(f"code{bit}")[-1] for bit in range(5)]
         code_read = sum((1 << bit) for bit, level in enumerate(levels) if level > self.vdd / 2)
-        base = self.base_positive - self.base_negative
-        charge_read = (drive.max() - base) / self.swing * CALIBRATION_FC
+        base = self.pulse.base_positive - self.pulse.base_negative
+        charge_read = (drive.max() - base) / self.pulse.swing * CALIBRATION_FC
         pulses = count_pulses(time, output, self.vdd)
         runts = [fault for fault in pulses.faults if fault.startswith("runt")]
         quiet = time < BEFORE - 5e-9
         return Step(run=session.plot(), stop_time=float(time[-1]), code=code_read, charge_fc=float(charge_read),
-                    pulses=-1 if runts else pulses.complete, high_before=bool(output[quiet].mean() > self.vdd / 2),
-                    high_after=bool(output[-1] > self.vdd / 2))
+                    pulses=pulses.complete, high_before=bool(output[quiet].mean() > self.vdd / 2),
+                    high_after=bool(output[-1] > self.vdd / 2), runt=bool(runts))
 
 
 def main():
@@ -160,18 +252,20 @@ def main():
     channel = SpiceChannel(folder, header, netlist, log=lambda line: print(line, file=sys.stderr))
     tester = Tester(channel, channel.stop_time, log=lambda line: print(line, file=sys.stderr))
 
+    # Record the channel at the trim condition and at the corner
+    at_trim = channel.record(TRIM_TEMP, TRIM_VDD)
+    at_corner = channel.record(corner_temp, corner_vdd)
+
     # Trim once at 27 C and 1.2 V
-    channel.condition(TRIM_TEMP, TRIM_VDD)
-    channel.record()
+    channel.use(at_trim, TRIM_TEMP, TRIM_VDD)
     channel.set_threshold(5.0)
     result = tester.trim()
     print(f"trim bench: code {result.code}, residual {result.offset_trimmed_fc:+.3f} fC at {TRIM_TEMP:g} C", file=sys.stderr)
 
     # Hold the code and measure at the corner
-    channel.condition(corner_temp, corner_vdd)
-    channel.record()
+    channel.use(at_corner, corner_temp, corner_vdd)
     channel.set_threshold(5.0)
-    offset = tester.residual(result.code)
+    offset = tester.residual(result.code, centre_fc=result.offset_trimmed_fc)
     cpu = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_stime
 
     print(f"trim_code = {result.code}")

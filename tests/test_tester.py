@@ -63,6 +63,25 @@ def test_range_share_has_the_offset_sign():
     assert low == pytest.approx(-2.0 / half, abs=0.05)
 
 
+class Raised(Synthetic):
+    """A synthetic channel whose offset falls by `slope` for each fC that the threshold is raised."""
+
+    def __init__(self, offset_fc, slope):
+        super().__init__(offset_fc)
+        self.slope = slope
+
+    def threshold(self, code):
+        return super().threshold(code) - self.slope * (self.level_fc - THRESHOLD_FC)
+
+
+# Take the offset at the nominal level, not at the raised range level
+@pytest.mark.parametrize("offset", [-1.5, 1.5])
+def test_offset_taken_at_nominal_level(offset):
+    result = run(Raised(offset, slope=0.1))
+    assert result.offset_untrimmed_fc == pytest.approx(offset, abs=0.1)
+    assert abs(result.offset_trimmed_fc) <= 0.2
+
+
 # Refuse offsets outside the range
 @pytest.mark.parametrize("offset", [-5.0, 5.0])
 def test_offset_outside_range_fails(offset):
@@ -76,6 +95,38 @@ def test_stuck_high_reads_as_firing():
     assert channel.step(0, THRESHOLD_FC).pulses == 0
     result = run(channel)
     assert abs(result.offset_trimmed_fc) <= 0.2
+
+
+class Metastable(Synthetic):
+    """A synthetic channel that gives a runt for charges within `window_fc` of its threshold."""
+
+    def __init__(self, offset_fc, window_fc):
+        super().__init__(offset_fc)
+        self.window_fc = window_fc
+
+    def step(self, code, charge_fc):
+        result = super().step(code, charge_fc)
+        if abs(charge_fc - self.threshold(code)) < self.window_fc:
+            result.pulses, result.runt = 0, True
+        return result
+
+
+# Step past a runt on the trip
+def test_runt_on_the_trip_is_stepped_past():
+    channel = Metastable(0.77, window_fc=0.004)
+    tester = procedure.Tester(channel, STOP, log=lambda line: None)
+    # Put a bisection point on code 15's trip: 5.635 fC is its threshold to within the window.
+    assert tester.fires(15, channel.threshold(15) - 0.002)
+    result = tester.trim()
+    assert abs(result.offset_trimmed_fc) <= 0.2
+
+
+# Refuse a runt that persists
+def test_runt_twice_fails():
+    channel = Metastable(0.77, window_fc=0.5)
+    tester = procedure.Tester(channel, STOP, log=lambda line: None)
+    with pytest.raises(TrimError, match="runt again"):
+        tester.fires(15, channel.threshold(15))
 
 
 class Faulty(Synthetic):
@@ -133,3 +184,11 @@ def test_residual_at_held_code():
     tester = procedure.Tester(channel, STOP, log=lambda line: None)
     assert tester.residual(15) == pytest.approx(channel.threshold(15) - THRESHOLD_FC, abs=0.03)
     assert tester.residual(20) == pytest.approx(channel.threshold(20) - THRESHOLD_FC, abs=0.03)
+
+
+# Widen the held-code search when the threshold drifted out of the window
+def test_residual_beyond_window():
+    channel = Synthetic(0.8)
+    tester = procedure.Tester(channel, STOP, log=lambda line: None)
+    expected = channel.threshold(15) - THRESHOLD_FC
+    assert tester.residual(15, centre_fc=expected + 1.5) == pytest.approx(expected, abs=0.03)

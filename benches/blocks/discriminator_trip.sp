@@ -74,19 +74,24 @@ coutbuf outbuf 0 10f
 set noaskquit
 save v(drive) v(outbuf) i(vsupply) i(vsupply_dac)
 
+* Keep the given code, since alterparam re-evaluates every csparam
+set given_code = "$&codec"
+
 * Find the static trips at the given code
-echo "static trips at code $&codec"
+echo "static trips at code $given_code"
 dc vramp $&low $&high $&fine
 meas dc static_up when v(outbuf)=0.6 rise=1
+let static_up_mv = static_up*1e3
+set static_up_text = "$&static_up_mv"
 dc vramp $&high $&low -$&fine
 meas dc static_down when v(outbuf)=0.6 fall=1
-let trip_rise_mv = static_up*1e3
+let trip_rise_mv = $static_up_text
 let trip_fall_mv = static_down*1e3
 let hysteresis_mv = trip_rise_mv - trip_fall_mv
 print trip_rise_mv trip_fall_mv hysteresis_mv
 
 * Ramp up and down at the given code
-echo "ramp at code $&codec"
+echo "ramp at code $given_code"
 tran 2n $&tstop
 let above = v(outbuf) gt 0.6
 let points = length(above)
@@ -195,7 +200,7 @@ end
 
 * Drive shaped pulses at the given code
 if pulsesc gt 0.5
-  alterparam code = $&codec
+  alterparam code = $given_code
   alterparam mode = 1
   foreach this_charge 20 150
     if $this_charge eq 20
