@@ -19,6 +19,13 @@ xmpcascode vcas pbias vdd vdd sg13_lv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.
 xmcasdiode vcas vcas ncas vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ same density as the cascodes
 xrcas ncas vss vss rppd w=1u l=116.5u b=0 $ sets the sinks 0.15 V, enough for saturation
 
+* Start the cascode bias
+* With vcas low the reference cascode and the leg cascode are both off, so the pin takes no
+* current and nothing turns them on; this held a mismatch sample at ss_cold for 900 us. The
+* follower lifts vcas while the pin is pulled high, and is reverse-biased once the pin sits at
+* its diode voltage below vcas.
+xmstart vdd ibias vcas vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ weak; off by 0.15 V in operation
+
 * Sink the tails
 xmcascodep sp vcas tailp vss sg13_lv_nmos w=80u l=1u ng=20 ad=13.6p as=14.96p pd=86.8u ps=95.48u $ raises the tail resistance above the network
 xmtailp tailp ibias vss vss sg13_lv_nmos w=80u l=2u ng=20 ad=13.6p as=14.96p pd=86.8u ps=95.48u $ 100 uA, low saturation voltage for ss_cold

@@ -99,7 +99,7 @@ def search_deck(header, netlist, pulse):
     lines = ["Trim bench search instance", f".include {header}", f".include {netlist}", f".include {stdcell}",
              f"vsupply vdd 0 {TRIM_VDD}"]
     for pin, current in (("ib_disc", "10u"), ("ib_hyst", "5u"), ("ib_dac", "5u")):
-        lines.append(f"b{pin} vdd {pin} i = {current} * min(max(v(vdd)/0.9, 0), 1)")
+        lines.append(f"b{pin} vdd {pin} i = {current} * min(max(v(vdd)/0.9, 0), 1) * min(max((v(vdd) - v({pin}))/0.1, 0), 1)")
     lines += ["vthp threshold_p 0 0.708", "vthn threshold_n 0 0.692",
               "rthp threshold_p vth_p 200", "rthn threshold_n vth_n 200"]
     for bit in range(5):

@@ -10,6 +10,8 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **The NMOS mirror left a 10 mV offset at ff_hot.** An NMOS diode of W/L 0.2 at 13 nA sits at only 60 mV at 85 C on the fast corner, below 4 kT/q, so it is not saturated and the mirror gained 1.1 to 1.3 against its output. The same mirror with a wide-swing cascode bias was no better, because the diode sat below the cascode's source. The mirror is now a stacked-diode cascode of W/L 1/200 devices (0.5 µm by 100 µm), which keep about 0.2 V across them at every corner. The transition of the DC sweep now lies within 0.5 mV of zero at tt, ss_cold and ff_hot.
 
+**Start-up crept at the first stage's current.** From a zero state the hold node slewed up at the first stage's 24 nA, and settling took 852 µs at ff_hot (startup bench, seed 3) against the 1 ms limit. A stacked source follower from vref now lifts the hold node at power-up and is off, leaking picoamperes, once the loop is in its linear range. The same sample settles in 611 µs.
+
 ## Preamplifier
 
 **Booster output resistance near 1 kΩ.** The 0.8 mA booster's gds was 0.6 to 1.3 mS even at L = 1 µm, so the regulation loop had too little gain. An NMOS cascode now sits on the booster's drain.
@@ -24,6 +26,26 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **Slope fell at 15 µA on ss_cold.** A 0.15 µm booster put the input at 0.49 V against 0.70 V at the output, and the gain at 15 µA fell to 0.91 of its small-signal value. A 0.25 µm booster lowers the input, and the slope is now 0.996.
 
+**ENC above the limit.** The first cut gave 5278 e at tt (noise bench), over the specification's 5000 e. The signal booster and its PMOS load were the largest contributors, and the long-finger MOS filter capacitors added series noise through their channel resistance. The booster now runs at 1.1 mA, the load's gate is coupled to the input through 19 pF above about 70 kHz so that the load adds its transconductance to the booster's, and every filter capacitor is built of 1 µm fingers. ENC is now 3753 e at tt, 3333 e at ss_cold and 4381 e at ff_hot, and the compensation capacitor was halved to 0.3 pF, which brings Zin at 50 MHz to 24 Ω at tt.
+
+## Shaper and differential amplifier
+
+**Mirror errors set the common mode.** The output common mode follows the ratio of the load mirror to the tail mirrors, and a few percent of mirror error moved it by tens of millivolts. Identical fingers, 2 µm mirrors, a cascoded reference and leg, 14 load units against 16 tail units and a 0.585 divider now hold it.
+
+**Tail output conductance moved the tail-cancelling zero.** The gds of the shaper's tails put the zero at 73 ns and left an 18% undershoot (shaper_pulse bench). The tails are cascoded, and the differential amplifier's R1 is sized together with the tail resistance.
+
+**Two DC-coupled NMOS stages ran out of headroom at ff_hot.** 150 fC compressed by 10%. The differential amplifier's pair is narrow (6/0.5), the shaper's output common mode sits at 0.63·vdd and the differential amplifier's at about 0.78 V.
+
+**The shaper's bias could not start.** Its reference and leg cascodes take their gate from a diode fed by the leg, so with that gate low the pin takes no current and nothing turns them on. Two of five mismatch samples at ss_cold sat in that state for 400 to 900 µs after power-up (startup bench), one with the pin's current source at 4.6 V and one with a time step too small. A weak follower from the pin now lifts the cascode gate while the pin is pulled high and is reverse-biased in operation. The bench's reference sources now also roll off within 0.1 V of vdd, as a PMOS mirror would.
+
+## Discriminator and trim
+
+**The trim range sat off centre.** A 5 fC pulse has a short top, so the discriminator needs several millivolts of overdrive within it, and mid-code tripped 1.1 to 1.8 fC above 5 fC (trim bench, no mismatch, 27 C). With mismatch, 3σ of the offset before trim reached 1.12 of the range at tt on eight samples. An 11-unit fixed current into the DAC's outn side lowers the threshold by 4.3 mV, and the 3σ share is now 0.62.
+
 ## Channel
 
 **Output buffer wired backwards.** The first hit runs showed the buffered output at 0.67 V with its input low. The kit's sg13g2_buf_1 takes its output first (X A VDD VSS), and the test board had them the other way round.
+
+## Trim bench
+
+**Long pwl lists were cut short.** The search first loaded each step's drive with `alter` of a pwl list. ngspice cut lists of more than about 2000 characters without an error, which gave a pulse a third of its height, and a shorter list still failed now and then with a parse error. The tester's check of the charge read back caught both. The search instance is now written with the recorded pulse in its netlist and reloaded for each condition, and a step changes only a gain. A check of the operating point at a fixed state shows that each reload draws the same mismatch.
