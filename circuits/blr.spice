@@ -31,10 +31,14 @@ xhold hold vss cap_cmim w=108u l=108u  $ 17.5 pF sets tau; a MOS capacitor leaks
 
 * Pull the hold node up at power-up
 * The hold node starts at 0 V and would slew for hundreds of microseconds at the first stage's
-* 24 nA. This stacked source follower lifts it to about a threshold below vref and is off, leaking a few
-* picoamperes, once the loop works within its linear range.
-xclamp1 vdd vref clampmid vss sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=0.98e-06 pd=0.98e-06  $ W/L 1/67, stacked so that its leak stays far below the tail at 85 C
-xclamp2 clampmid vref hold vss sg13_lv_nmos w=0.15u l=10u ng=1 as=5.1e-14 ad=5.1e-14 ps=0.98e-06 pd=0.98e-06  $ second device of the stack
+* 24 nA. The follower lifts it until the sense device, gated by hold itself, pulls the kick node to
+* ground; in operation the follower's gate then sits far below its source. A follower gated from
+* vref was never off: it leaked 0.5 nA at ff_hot, and the first stage's offset carried it as a
+* baseline that moved after trim. The sense device's gate current, with its channel near 0 V, is
+* some 70 pA per square micrometre at 27 C, so it is kept small.
+xkicksource kick pgate vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06  $ about 150 nA, easily sunk by the sense device
+xkicksense kick hold vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 as=5.1e-14 ad=5.1e-14 ps=0.98e-06 pd=0.98e-06  $ W/L 1/10 turns on below the lowest operating point; small, because its gate current loads hold
+xclamp vdd kick hold vss sg13_lv_nmos w=1u l=1u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06  $ microamperes at power-up
 
 * Set the transconductor reference
 xrefstack1 vref vref mid vss sg13_lv_nmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06  $ two stacked diodes put vref mid-range of hold
@@ -75,4 +79,5 @@ Cwire_src3p src3p vss 3f  $ wire-load estimate
 Cwire_src3n src3n vss 3f  $ wire-load estimate
 Cwire_vref vref vss 3f  $ wire-load estimate
 Cwire_pgate pgate vss 3f  $ wire-load estimate
+Cwire_kick kick vss 3f  $ wire-load estimate
 .ends blr

@@ -78,6 +78,35 @@ def count_pulses(time, output, vdd, start=None, stop=None):
     return result
 
 
+@dataclass
+class Trip:
+    """How a discriminator answered one test pulse."""
+    pulses: int           # complete pulses
+    high_before: bool     # output high before the pulse
+    high_after: bool      # output not back low at the end
+    runt: bool            # a crossing that never reached the high rail
+
+
+def trip_state(time, output, vdd, quiet_until):
+    """The tester's reading of one short transient.
+
+    A pulse that rose to the rail and is still falling when the run stops has fired: at the
+    lowest codes the pulse is long, and its fall can outlast the run. Only a crossing that never
+    reached 90% of vdd is a runt.
+    """
+    time, output = np.asarray(time, float), np.asarray(output, float)
+    pulses = count_pulses(time, output, vdd)
+    quiet = time < quiet_until
+    if not quiet.any():
+        raise MeasurementError(f"no samples before {quiet_until:.3g} s")
+    high_before = bool(output[quiet].mean() > vdd / 2)
+    rose = bool(output.max() > 0.9 * vdd)
+    high_after = bool(output[-1] > vdd / 2) or (rose and bool(output[-1] > 0.1 * vdd))
+    runts = [fault for fault in pulses.faults if fault.startswith("runt")]
+    runt = bool(runts) and not (rose and high_after)
+    return Trip(pulses=pulses.complete, high_before=high_before, high_after=high_after, runt=runt)
+
+
 def baseline(time, signal, moment, span):
     """Mean of a signal over the span that ends at moment."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)

@@ -97,6 +97,8 @@ class Session:
 
 
 def _is_error(line):
+    # A singular matrix or a failed gmin stepping is only a warning, because ngspice goes on to
+    # step the sources; it prints an error line if the operating point fails in the end.
     lowered = line.lower()
     return (lowered.startswith("error") or "error:" in lowered or "timestep too small" in lowered
-            or "singular matrix" in lowered or "no such vector" in lowered)
+            or "no such vector" in lowered or "aborted" in lowered or "iteration limit" in lowered)

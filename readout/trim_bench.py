@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import count_pulses
+from .measure import trip_state
 from .ngspice import Session
 from .spice import kit_root
 from .tester import CODES, Step, Tester, TrimError
@@ -99,7 +99,7 @@ def search_deck(header, netlist, pulse):
     lines = ["Trim bench search instance", f".include {header}", f".include {netlist}", f".include {stdcell}",
              f"vsupply vdd 0 {TRIM_VDD}"]
     for pin, current in (("ib_disc", "10u"), ("ib_hyst", "5u"), ("ib_dac", "5u")):
-        lines.append(f"b{pin} vdd {pin} i = {current} * min(max(v(vdd)/0.9, 0), 1) * min(max((v(vdd) - v({pin}))/0.1, 0), 1)")
+        lines.append(f"b{pin} vdd {pin} i = {current} * min(max(v(vdd)/0.9, 0), 1) * 0.5*(1 + tanh((v(vdd) - v({pin}) - 0.05)/0.015))")
     lines += ["vthp threshold_p 0 0.708", "vthn threshold_n 0 0.692",
               "rthp threshold_p vth_p 200", "rthn threshold_n vth_n 200"]
     for bit in range(5):
@@ -164,7 +164,9 @@ class SpiceChannel:
         if self.searching:
             raise TrimError("the channel must be recorded before the search instance is loaded")
         self._condition(temp, vdd)
-        self.session.command(f"tran 0.2n {RECORD} 0 1n")
+        lines = self.session.command(f"tran 0.2n {RECORD} 0 1n")
+        if any("transient op" in line.lower() for line in lines):
+            raise TrimError("the channel's operating point came from a pseudo-transient, so the restorer may not have settled")
         time = self.session.vector("time")
         positive = self.session.vector("xchannel.amplifiedp")
         negative = self.session.vector("xchannel.amplifiedn")
@@ -236,12 +238,9 @@ class SpiceChannel:
         code_read = sum((1 << bit) for bit, level in enumerate(levels) if level > self.vdd / 2)
         base = self.pulse.base_positive - self.pulse.base_negative
         charge_read = (drive.max() - base) / self.pulse.swing * CALIBRATION_FC
-        pulses = count_pulses(time, output, self.vdd)
-        runts = [fault for fault in pulses.faults if fault.startswith("runt")]
-        quiet = time < BEFORE - 5e-9
+        trip = trip_state(time, output, self.vdd, quiet_until=BEFORE - 5e-9)
         return Step(run=session.plot(), stop_time=float(time[-1]), code=code_read, charge_fc=float(charge_read),
-                    pulses=pulses.complete, high_before=bool(output[quiet].mean() > self.vdd / 2),
-                    high_after=bool(output[-1] > self.vdd / 2), runt=bool(runts))
+                    pulses=trip.pulses, high_before=trip.high_before, high_after=trip.high_after, runt=trip.runt)
 
 
 def main():
@@ -254,7 +253,7 @@ def main():
 
     # Record the channel at the trim condition and at the corner
     at_trim = channel.record(TRIM_TEMP, TRIM_VDD)
-    at_corner = channel.record(corner_temp, corner_vdd)
+    at_corner = at_trim if (corner_temp, corner_vdd) == (TRIM_TEMP, TRIM_VDD) else channel.record(corner_temp, corner_vdd)
 
     # Trim once at 27 C and 1.2 V
     channel.use(at_trim, TRIM_TEMP, TRIM_VDD)

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from readout.measure import FAULT_WEIGHT, baseline, count_pulses, crossings, peaking_time, settle_time
+from readout.measure import FAULT_WEIGHT, baseline, count_pulses, crossings, peaking_time, settle_time, trip_state
 from readout.waveform import MeasurementError
 
 VDD = 1.2
@@ -125,3 +125,35 @@ def test_settle_time_fails_when_never_settled():
         settle_time(TIME, signal, 1.0, 0.01, 1e-6)
     with pytest.raises(MeasurementError):
         settle_time(TIME, signal, 1.0, 0.0, 1e-6)
+
+
+# Read one tester step
+def test_trip_of_a_clean_pulse():
+    trip = trip_state(TIME, logic([(200e-9, 240e-9)]), VDD, quiet_until=150e-9)
+    print(f"clean pulse: {trip}")
+    assert (trip.pulses, trip.high_before, trip.high_after, trip.runt) == (1, False, False, False)
+
+
+def test_trip_of_a_fall_cut_by_the_end():
+    output = logic([(200e-9, 999.4e-9)])
+    trip = trip_state(TIME, output, VDD, quiet_until=150e-9)
+    print(f"fall cut at {output[-1]:.2f} V: {trip}")
+    assert output[-1] < VDD / 2 and trip.high_after and not trip.runt and trip.pulses == 0
+
+
+def test_trip_of_a_metastable_output():
+    output = 0.6 * logic([(200e-9, 240e-9)])
+    trip = trip_state(TIME, output, VDD, quiet_until=150e-9)
+    print(f"runt: {trip}")
+    assert trip.runt and trip.pulses == 0 and not trip.high_after
+
+
+def test_trip_of_an_output_stuck_high():
+    trip = trip_state(TIME, np.full_like(TIME, VDD), VDD, quiet_until=150e-9)
+    print(f"stuck high: {trip}")
+    assert trip.high_before and trip.high_after and not trip.runt
+
+
+def test_trip_needs_a_quiet_span():
+    with pytest.raises(MeasurementError):
+        trip_state(TIME, logic([(200e-9, 240e-9)]), VDD, quiet_until=0)

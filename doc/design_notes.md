@@ -12,6 +12,8 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **Start-up crept at the first stage's current.** From a zero state the hold node slewed up at the first stage's 24 nA, and settling took 852 µs at ff_hot (startup bench, seed 3) against the 1 ms limit. A stacked source follower from vref now lifts the hold node at power-up and is off, leaking picoamperes, once the loop is in its linear range. The same sample settles in 611 µs.
 
+**The start-up follower was never off, so the baseline moved after trim.** The follower from vref sat only 0.3 to 0.4 V below the hold node, and at ff_hot its subthreshold current reached 0.5 nA, growing e-fold every 38 mV as hold fell. The first stage carried that current as an offset, so the baseline moved by up to 1.3 mV between 27 C and ff_hot, and one of 40 trimmed samples read 0.64 fC at ff_hot against 0.05 fC at 27 C (trim bench, seed 14). The follower's gate is now a kick node that a sense device, gated by hold, pulls to ground once hold passes a threshold below its operating point, so in operation the follower has its gate 0.5 V below its source. The first sense device of 2 µm² added 0.3 mV of baseline through its gate current, which at 0 V on its channel is about 70 pA/µm² at 27 C, so it is now 0.15 µm by 1.5 µm (restorer op with an injected offset current, ff, no mismatch). The hold node is now lifted less far at ff_hot, and start-up there takes 665 to 787 µs against 559 to 659 µs before (startup bench, five samples).
+
 ## Preamplifier
 
 **Booster output resistance near 1 kΩ.** The 0.8 mA booster's gds was 0.6 to 1.3 mS even at L = 1 µm, so the regulation loop had too little gain. An NMOS cascode now sits on the booster's drain.
@@ -36,7 +38,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **Two DC-coupled NMOS stages ran out of headroom at ff_hot.** 150 fC compressed by 10%. The differential amplifier's pair is narrow (6/0.5), the shaper's output common mode sits at 0.63·vdd and the differential amplifier's at about 0.78 V.
 
-**The shaper's bias could not start.** Its reference and leg cascodes take their gate from a diode fed by the leg, so with that gate low the pin takes no current and nothing turns them on. Two of five mismatch samples at ss_cold sat in that state for 400 to 900 µs after power-up (startup bench), one with the pin's current source at 4.6 V and one with a time step too small. A weak follower from the pin now lifts the cascode gate while the pin is pulled high and is reverse-biased in operation. The bench's reference sources now also roll off within 0.1 V of vdd, as a PMOS mirror would.
+**The shaper's bias could not start.** Its reference and leg cascodes take their gate from a diode fed by the leg, so with that gate low the pin takes no current and nothing turns them on. Two of five mismatch samples at ss_cold sat in that state for 400 to 900 µs after power-up (startup bench), one with the pin's current source at 4.6 V and one with a time step too small. A weak follower from the pin now lifts the cascode gate while the pin is pulled high and is reverse-biased in operation. The bench's reference sources now also roll off within 0.1 V of vdd, as a PMOS mirror would. Their first roll-off had kinks, and one start-up sample at ss_cold then stopped at 294 µs on a time step too small at the shaper's bias pin, with the bias steady; a tanh roll-off runs through (startup bench, seed 2).
 
 ## Discriminator and trim
 
@@ -47,5 +49,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 **Output buffer wired backwards.** The first hit runs showed the buffered output at 0.67 V with its input low. The kit's sg13g2_buf_1 takes its output first (X A VDD VSS), and the test board had them the other way round.
 
 ## Trim bench
+
+**A recoverable warning failed a sample.** The session first counted every "singular matrix" and failed gmin stepping as an error. ngspice prints both on the way to a good operating point, when source stepping then succeeds, and one sample of 40 at ff_hot failed so (trim bench, seed 14). Only error lines, aborted runs and time steps too small now fail a command. The channel's record fails instead if its operating point came from a pseudo-transient, because the restorer's hold node would then not have settled.
 
 **Long pwl lists were cut short.** The search first loaded each step's drive with `alter` of a pwl list. ngspice cut lists of more than about 2000 characters without an error, which gave a pulse a third of its height, and a shorter list still failed now and then with a parse error. The tester's check of the charge read back caught both. The search instance is now written with the recorded pulse in its netlist and reloaded for each condition, and a step changes only a gain. A check of the operating point at a fixed state shows that each reload draws the same mismatch.
