@@ -23,33 +23,36 @@ one a file under `circuits/`. `circuits/channel.spice` wires them together and h
 ## Results
 
 All figures are from the schematic (transistors with junction areas and estimated wire loads),
-run by `signoff sim signoff/channel.toml BENCH --corner CORNER` on 2026-12-22. A range is over the
-detector capacitances or mismatch samples that the row names. The slow and fast columns are
-ss_cold (ss, 1.14 V, −20 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs).
+made by `.ci/run` on a clean clone of commit 1427c29 on 2026-12-22, which ran `signoff run
+signoff/channel.toml` in 6 minutes 52 seconds on 8 cores. A range is over the detector
+capacitances or mismatch samples that the row names. The slow and fast columns are ss_cold (ss,
+1.14 V, −20 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | function_typical, pulses for 20 fC at 56 pF | exactly 1 | 1 | | | hit |
-| function_corners, pulses for 20 fC at 0, 56, 100 pF | exactly 1 | 1 | | | hit |
-| enc, ENC at 56 pF | ≤ 5000 e | 3753 e | 3333 e | 4381 e | noise |
-| enc_stretch | ≤ 3500 e (stretch) | 3753 e, missed | 3333 e | 4381 e, missed | noise |
-| peaking_time, 50 fC at 56 pF | 8 to 20 ns | 14.2 ns | | | pulse |
-| pulse_width, 150 fC at 0, 56, 100 pF | ≤ 80 ns | 26.5 to 26.9 ns | | | pulse |
+| function_corners, pulses for 20 fC at 0, 56, 100 pF | exactly 1 | 1 | 1 | 1 | hit |
+| enc, ENC at 56 pF | ≤ 5000 e | 3756 e | 3334 e | 4380 e | noise |
+| enc_stretch | ≤ 3500 e (stretch) | 3756 e, missed | 3334 e | 4380 e, missed | noise |
+| peaking_time, 50 fC at 56 pF | 8 to 20 ns | 14.5 ns | 15.4 ns | 13.6 ns | pulse |
+| pulse_width, 150 fC at 0, 56, 100 pF | ≤ 80 ns | 26.5 to 26.9 ns | 29.2 to 29.9 ns | 24.9 to 25.6 ns | pulse |
 | power, references included | ≤ 3 mW at tt | 2.62 mW | | | power |
-| baseline_shift, twenty 50 fC at 5 MHz | ≤ 0.5 fC | 0.024 to 0.051 fC | | | rate |
-| rate_pulses | exactly 20 | 20 | | | rate |
+| baseline_shift, twenty 50 fC at 5 MHz | ≤ 0.5 fC | 0.024 to 0.051 fC | 0.027 to 0.060 fC | 0.069 to 0.105 fC | rate |
+| rate_pulses | exactly 20 | 20 | 20 | 20 | rate |
 | preamp_phase_margin at 100 pF | ≥ 55° | 65.6° | 71.0° | 70.9° | preamp_loop |
-| preamp_stability at 0 and 56 pF | ≥ 45° | 61.6° to 104.0° | 65.7° to 104.6° | 66.2° to 106.0° | preamp_loop |
-| blr_phase_margin, differential mode | ≥ 60° | 88.2° (1.68 kHz, τ 94.7 µs) | | | blr_loop |
-| startup_settle, 5 samples | ≤ 1000 µs | 535 to 616 µs | | | startup |
-| startup_hit, 5 samples | exactly 1 | 1 | | | startup |
-| trimmed_offset, 8 of the 40 samples | ≤ 0.5 fC | 0.15 fC | | | trim |
-| trim_range, 3σ share of the range, 8 samples | −1 to 1 | −0.62 | | | trim |
-| untrimmed_offset, σ, 8 samples | reported | 0.90 fC | | | trim |
+| preamp_stability at 0 and 56 pF | ≥ 45° | 61.6° to 104.0° | 65.7° to 104.6° | 66.3° to 106.0° | preamp_loop |
+| blr_phase_margin, differential mode | ≥ 60° | 88.2° | 88.1° | 88.5° | blr_loop |
+| startup_settle, 5 samples | ≤ 1000 µs | 506 to 642 µs | 349 to 543 µs | 665 to 787 µs | startup |
+| startup_hit, 5 samples | exactly 1 | 1 | 1 | 1 | startup |
+| trimmed_offset, 40 samples | ≤ 0.5 fC | 0.15 fC | 0.29 fC | 0.45 fC | trim |
+| trim_range, 3σ share of the range, 40 samples | −1 to 1 | −0.76 to 0.67 | −0.74 to 0.56 | −0.79 to 0.79 | trim |
+| untrimmed_offset, σ, 40 samples | reported | 1.09 fC | 0.98 fC | 1.24 fC | trim |
 | model_agreement | ≤ 10% | not built | | | model |
+| dummy_balance, signal less dummy output current (the project's row) | −1 to 1 µA | −0.43 µA | −0.32 µA | −0.72 µA | preamp_balance |
 
-An empty cell was not run in these runs; `signoff run` runs every row at every corner that it
-names. Rows still open are in `signoff/pending`, which CI prints.
+An empty cell is a corner that the row does not name. The trimmed offset is the threshold's
+distance from 5 fC at the corner, with the code found once at 27 C and 1.2 V. Rows still open are
+in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -105,8 +108,8 @@ discriminator input, with its baseline, at 27 C and 1.2 V and at the corner. A s
 discriminator and DAC of the same sample, driven by that pulse scaled to the test charge, is then
 searched: codes 0 and 31 must bracket the 5 fC threshold, the range ends are measured at 12 fC,
 and a binary search finds the code. The code is held and the threshold is measured again at the
-corner's temperature and supply. One sample takes about 19 s of CPU alone, and up to 32 s when
-eight run at once.
+corner's temperature and supply. In the CI run above, with eight samples at once, the printed
+`cpu_s` was 16.5 to 35.2 s. The slowest of them (ss_cold, seed 2) took 24.4 s run alone.
 
 ## Layout
 

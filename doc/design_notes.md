@@ -52,4 +52,6 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **A recoverable warning failed a sample.** The session first counted every "singular matrix" and failed gmin stepping as an error. ngspice prints both on the way to a good operating point, when source stepping then succeeds, and one sample of 40 at ff_hot failed so (trim bench, seed 14). Only error lines, aborted runs and time steps too small now fail a command. The channel's record fails instead if its operating point came from a pseudo-transient, because the restorer's hold node would then not have settled.
 
+**A long pulse read as a runt.** At code 0 the threshold is lowest and the hysteresis holds the output high far into the pulse's tail, so at ss_cold the output was still falling, at half the supply, when the 55 ns step ended. The pulse counter calls a fall that misses the low rail a runt, the retry gave the same, and the sample failed (trim bench, ss_cold, seed 7). The tester now reads an output that reached the high rail and is not back low at the end as firing, and keeps runts for crossings that never reached 90% of vdd.
+
 **Long pwl lists were cut short.** The search first loaded each step's drive with `alter` of a pwl list. ngspice cut lists of more than about 2000 characters without an error, which gave a pulse a third of its height, and a shorter list still failed now and then with a parse error. The tester's check of the charge read back caught both. The search instance is now written with the recorded pulse in its netlist and reloaded for each condition, and a step changes only a gain. A check of the operating point at a fixed state shows that each reload draws the same mismatch.
