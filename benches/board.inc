@@ -5,19 +5,17 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Feed the bias references from the supply
-* Each reference follows the supply below 0.9 V, so a ramped supply starts the channel as a bias
-* generator on the same rail would. Like a PMOS mirror output, it cannot lift its pin above vdd, and
-* it rolls off smoothly there: a kinked roll-off stalled one start-up run on a time step too small.
-bpre vdd ib_pre i = 10u * min(max(v(vdd)/0.9, 0), 1) * 0.5*(1 + tanh((v(vdd) - v(ib_pre) - 0.05)/0.015))
-bprecg vdd ib_pre_cg i = 5u * min(max(v(vdd)/0.9, 0), 1) * 0.5*(1 + tanh((v(vdd) - v(ib_pre_cg) - 0.05)/0.015))
-bref vdd ib_ref i = 2.5u * min(max(v(vdd)/0.9, 0), 1) * 0.5*(1 + tanh((v(vdd) - v(ib_ref) - 0.05)/0.015))
-brefcg vdd ib_ref_cg i = 5u * min(max(v(vdd)/0.9, 0), 1) * 0.5*(1 + tanh((v(vdd) - v(ib_ref_cg) - 0.05)/0.015))
-bshaper vdd ib_shaper i = 5u * min(max(v(vdd)/0.9, 0), 1) * 0.5*(1 + tanh((v(vdd) - v(ib_shaper) - 0.05)/0.015))
-bdiffamp vdd ib_diffamp i = 5u * min(max(v(vdd)/0.9, 0), 1) * 0.5*(1 + tanh((v(vdd) - v(ib_diffamp) - 0.05)/0.015))
-bblr vdd ib_blr i = 5u * min(max(v(vdd)/0.9, 0), 1) * 0.5*(1 + tanh((v(vdd) - v(ib_blr) - 0.05)/0.015))
-bdisc vdd ib_disc i = 10u * min(max(v(vdd)/0.9, 0), 1) * 0.5*(1 + tanh((v(vdd) - v(ib_disc) - 0.05)/0.015))
-bhyst vdd ib_hyst i = 5u * min(max(v(vdd)/0.9, 0), 1) * 0.5*(1 + tanh((v(vdd) - v(ib_hyst) - 0.05)/0.015))
-bdac vdd ib_dac i = 5u * min(max(v(vdd)/0.9, 0), 1) * 0.5*(1 + tanh((v(vdd) - v(ib_dac) - 0.05)/0.015))
+.include benches/reference.inc
+bpre vdd ib_pre i = 10u * reference_share(v(vdd), v(ib_pre))
+bprecg vdd ib_pre_cg i = 5u * reference_share(v(vdd), v(ib_pre_cg))
+bref vdd ib_ref i = 2.5u * reference_share(v(vdd), v(ib_ref))
+brefcg vdd ib_ref_cg i = 5u * reference_share(v(vdd), v(ib_ref_cg))
+bshaper vdd ib_shaper i = 5u * reference_share(v(vdd), v(ib_shaper))
+bdiffamp vdd ib_diffamp i = 5u * reference_share(v(vdd), v(ib_diffamp))
+bblr vdd ib_blr i = 5u * reference_share(v(vdd), v(ib_blr))
+bdisc vdd ib_disc i = 10u * reference_share(v(vdd), v(ib_disc))
+bhyst vdd ib_hyst i = 5u * reference_share(v(vdd), v(ib_hyst))
+bdac vdd ib_dac i = 5u * reference_share(v(vdd), v(ib_dac))
 
 * Hold the dummy input
 cref in_ref 0 10p

@@ -100,11 +100,10 @@ def trip_state(time, output, vdd, quiet_until):
     if not quiet.any():
         raise MeasurementError(f"no samples before {quiet_until:.3g} s")
     high_before = bool(output[quiet].mean() > vdd / 2)
-    rose = bool(output.max() > 0.9 * vdd)
-    high_after = bool(output[-1] > vdd / 2) or (rose and bool(output[-1] > 0.1 * vdd))
-    runts = [fault for fault in pulses.faults if fault.startswith("runt")]
-    runt = bool(runts) and not (rose and high_after)
-    return Trip(pulses=pulses.complete, high_before=high_before, high_after=high_after, runt=runt)
+    cut = bool(output.max() > 0.9 * vdd and output[-1] > 0.1 * vdd)
+    runt = any(fault.startswith("runt") for fault in pulses.faults) and not cut
+    return Trip(pulses=pulses.complete, high_before=high_before, high_after=bool(output[-1] > vdd / 2) or cut,
+                runt=runt)
 
 
 def baseline(time, signal, moment, span):

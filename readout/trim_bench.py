@@ -25,7 +25,6 @@ TRIM_TEMP, TRIM_VDD = 27.0, 1.2
 DRIVE_OHM = 5000.0
 
 
-
 def environment(name):
     value = os.environ.get(f"SIGNOFF_{name}")
     if not value:
@@ -97,9 +96,9 @@ def search_deck(header, netlist, pulse):
     """
     stdcell = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     lines = ["Trim bench search instance", f".include {header}", f".include {netlist}", f".include {stdcell}",
-             f"vsupply vdd 0 {TRIM_VDD}"]
+             project_text("benches/reference.inc"), f"vsupply vdd 0 {TRIM_VDD}"]
     for pin, current in (("ib_disc", "10u"), ("ib_hyst", "5u"), ("ib_dac", "5u")):
-        lines.append(f"b{pin} vdd {pin} i = {current} * min(max(v(vdd)/0.9, 0), 1) * 0.5*(1 + tanh((v(vdd) - v({pin}) - 0.05)/0.015))")
+        lines.append(f"b{pin} vdd {pin} i = {current} * reference_share(v(vdd), v({pin}))")
     lines += ["vthp threshold_p 0 0.708", "vthn threshold_n 0 0.692",
               "rthp threshold_p vth_p 200", "rthn threshold_n vth_n 200"]
     for bit in range(5):
@@ -140,6 +139,7 @@ class SpiceChannel:
         self.log = log
         self.session = Session()
         self.pulses = []
+        self.pulse = None
         self.searching = False
         self.signature = None
 
@@ -211,8 +211,9 @@ class SpiceChannel:
 
     # Drive one recorded pulse at its condition
     def use(self, index, temp, vdd):
-        self.pulse = self.pulses[index]
-        self._load_search(self.pulse)
+        if self.pulse is not self.pulses[index]:
+            self.pulse = self.pulses[index]
+            self._load_search(self.pulse)
         self.vdd = vdd
         self._condition(temp, vdd)
 
