@@ -109,8 +109,9 @@ discriminator and DAC of the same sample, driven by that pulse scaled to the tes
 searched: codes 0 and 31 must bracket the 5 fC threshold, the range ends are measured at 12 fC,
 and a binary search finds the code. The code is held and the threshold is measured again at the
 corner's temperature and supply. In the CI run above, with eight samples at once, the printed
-`cpu_s` was 16.5 to 35.2 s. The slowest of them (ss_cold, seed 2) took 24.4 s run alone. A
-sample is meant to take under 30 s, so this stays open in `signoff/pending` as `trim_cpu`.
+`cpu_s` was 16.5 to 35.2 s. Run alone, one sample (tt, seed 40) took 16.2, 20.3 and 28.7 s in
+three runs on the same machine. A sample is meant to take under 30 s, so this stays open in
+`signoff/pending` as `trim_cpu`.
 
 ## Layout
 
