@@ -23,8 +23,8 @@ one a file under `circuits/`. `circuits/channel.spice` wires them together and h
 ## Results
 
 All figures are from the schematic (transistors with junction areas and estimated wire loads),
-made by `.ci/run` on a clean clone of commit 1427c29 on 2026-12-22, which ran `signoff run
-signoff/channel.toml` in 6 minutes 52 seconds on 8 cores. A range is over the detector
+made by `.ci/run` on a clean clone of commit fd5f540 on 2026-12-22, which ran the tests and
+`signoff run signoff/channel.toml` in 6 minutes 8 seconds on 8 cores. A range is over the detector
 capacitances or mismatch samples that the row names. The slow and fast columns are ss_cold (ss,
 1.14 V, −20 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs).
 
@@ -37,12 +37,12 @@ capacitances or mismatch samples that the row names. The slow and fast columns a
 | peaking_time, 50 fC at 56 pF | 8 to 20 ns | 14.5 ns | 15.4 ns | 13.6 ns | pulse |
 | pulse_width, 150 fC at 0, 56, 100 pF | ≤ 80 ns | 26.5 to 26.9 ns | 29.2 to 29.9 ns | 24.9 to 25.6 ns | pulse |
 | power, references included | ≤ 3 mW at tt | 2.62 mW | | | power |
-| baseline_shift, twenty 50 fC at 5 MHz | ≤ 0.5 fC | 0.024 to 0.051 fC | 0.027 to 0.060 fC | 0.069 to 0.105 fC | rate |
+| baseline_shift, twenty 50 fC at 5 MHz | ≤ 0.5 fC | 0.024 to 0.051 fC | 0.027 to 0.062 fC | 0.069 to 0.105 fC | rate |
 | rate_pulses | exactly 20 | 20 | 20 | 20 | rate |
 | preamp_phase_margin at 100 pF | ≥ 55° | 65.6° | 71.0° | 70.9° | preamp_loop |
 | preamp_stability at 0 and 56 pF | ≥ 45° | 61.6° to 104.0° | 65.7° to 104.6° | 66.3° to 106.0° | preamp_loop |
 | blr_phase_margin, differential mode | ≥ 60° | 88.2° | 88.1° | 88.5° | blr_loop |
-| startup_settle, 5 samples | ≤ 1000 µs | 506 to 642 µs | 349 to 543 µs | 665 to 787 µs | startup |
+| startup_settle, 5 samples | ≤ 1000 µs | 505 to 642 µs | 349 to 542 µs | 666 to 787 µs | startup |
 | startup_hit, 5 samples | exactly 1 | 1 | 1 | 1 | startup |
 | trimmed_offset, 40 samples | ≤ 0.5 fC | 0.15 fC | 0.29 fC | 0.45 fC | trim |
 | trim_range, 3σ share of the range, 40 samples | −1 to 1 | −0.76 to 0.67 | −0.74 to 0.56 | −0.79 to 0.79 | trim |
@@ -109,7 +109,7 @@ discriminator and DAC of the same sample, driven by that pulse scaled to the tes
 searched: codes 0 and 31 must bracket the 5 fC threshold, the range ends are measured at 12 fC,
 and a binary search finds the code. The code is held and the threshold is measured again at the
 corner's temperature and supply. In the CI run above, with eight samples at once, the printed
-`cpu_s` was 16.5 to 35.2 s. Run alone, one sample (tt, seed 40) took 16.2, 20.3 and 28.7 s in
+`cpu_s` was 15.6 to 26.0 s, and an earlier CI run of commit 1427c29 printed up to 35.2 s. Run alone, one sample (tt, seed 40) took 16.2, 20.3 and 28.7 s in
 three runs on the same machine. A sample is meant to take under 30 s, so this stays open in
 `signoff/pending` as `trim_cpu`.
 
