@@ -103,15 +103,15 @@ from the vdd source, so the power figure counts them.
 ## Trim
 
 The tester procedure is `readout/tester.py`, and `readout/trim_bench.py` runs it on transistors as
-the `trim` bench. For each mismatch sample it records the channel's 50 fC pulse at the
-discriminator input, with its baseline, at 27 C and 1.2 V and at the corner. A second
-discriminator and DAC of the same sample, driven by that pulse scaled to the test charge, is then
-searched: codes 0 and 31 must bracket the 5 fC threshold, the range ends are measured at 12 fC,
-and a binary search finds the code. The code is held and the threshold is measured again at the
-corner's temperature and supply. In the CI run above, with eight samples at once, the printed
-`cpu_s` was 15.6 to 26.0 s, and an earlier CI run of commit 1427c29 printed up to 35.2 s. Run alone, one sample (tt, seed 40) took 16.2, 20.3 and 28.7 s in
-three runs on the same machine. A sample is meant to take under 30 s, so this stays open in
-`signoff/pending` as `trim_cpu`.
+the `trim` bench. For each mismatch sample it records the channel's 50 fC pulse at the discriminator
+input, with its baseline, at 27 C and 1.2 V and at the corner. A second discriminator and DAC of the
+same sample, driven by that pulse scaled to the test charge, is then searched: codes 0 and 31 must
+bracket the 5 fC threshold, the range ends are measured at 12 fC, and a binary search finds the
+code. The code is held and the threshold is measured again at the corner's temperature and supply.
+In the CI run above, with eight samples at once, the printed `cpu_s` was 15.6 to 26.0 s, and an
+earlier CI run of commit 1427c29 printed up to 35.2 s. Run alone, one sample (tt, seed 40) took
+16.2, 20.3 and 28.7 s in three runs on the same machine. A sample is meant to take under 30 s, so
+this stays open in `signoff/pending` as `trim_cpu`.
 
 ## Layout
 
