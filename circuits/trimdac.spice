@@ -75,20 +75,16 @@ xswitch4n outn t4 cell4 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps
 * A 5 fC pulse needs several mV of overdrive to trip the discriminator within its short top, so
 * mid-code would sit 1.1 to 1.8 fC high (trim bench, no mismatch, 27 C, each process). A fixed
 * 11-unit current into outn lowers the threshold by 4.3 mV, 1.2 to 1.7 fC at the corners' gains.
-xcentre outn bias_p vdd vdd sg13_lv_pmos w=11u l=8u ng=11 as=2.04p ad=1.7p ps=16.1u pd=13.4u $ 11 unit fingers, 1.6 uA
-
-* Wire-load estimates
-Cwire_bias_p bias_p vss 20f
-Cwire_bias_mid bias_mid vss 3f
-Cwire_copy_mid copy_mid vss 3f
-Cwire_t0_bar t0_bar vss 2f
-Cwire_t1_bar t1_bar vss 2f
-Cwire_t2_bar t2_bar vss 2f
-Cwire_t3_bar t3_bar vss 2f
-Cwire_t4_bar t4_bar vss 2f
-Cwire_cell0 cell0 vss 2f
-Cwire_cell1 cell1 vss 3f
-Cwire_cell2 cell2 vss 4f
-Cwire_cell3 cell3 vss 5f
-Cwire_cell4 cell4 vss 6f
+* Each centring unit is its own instance in the unit array, so it gets its own mismatch draw.
+xcentre_0 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
+xcentre_1 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
+xcentre_2 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
+xcentre_3 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
+xcentre_4 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
+xcentre_5 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
+xcentre_6 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
+xcentre_7 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
+xcentre_8 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
+xcentre_9 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
+xcentre_10 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
 .ends trimdac

@@ -131,6 +131,17 @@ def peaking_time(time, signal, start, stop):
     return float(time[window][index] - start), float(rise[index])
 
 
+def undershoot(time, signal, start, stop):
+    """Deepest excursion below the level at start after the peak, as a share of the peak rise."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    peaking, rise = peaking_time(time, signal, start, stop)
+    level = np.interp(start, time, signal)
+    after = (time > start + peaking) & (time <= stop)
+    if after.sum() < 3:
+        raise MeasurementError("the record after the peak holds too few points")
+    return float(max(0.0, level - signal[after].min()) / rise)
+
+
 def settle_time(time, signal, final, band, limit):
     """Time after which the signal stays within band of final, up to limit.
 

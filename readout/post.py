@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import count_pulses, peaking_time, settle_time
+from .measure import count_pulses, peaking_time, settle_time, undershoot
 from .waveform import MeasurementError, figure, read_figures, read_wrdata
 
 HIT = 200e-9
@@ -53,6 +53,32 @@ def pulse(place):
     report("peaking_ns", peaking * 1e9)
     report("width_ns", pulses.widths[0] * 1e9)
     report("peak_difference_v", swing)
+    report("undershoot_pct", 100 * undershoot(time, difference, HIT, HIT + 900e-9))
+
+
+def double_pulse(place):
+    time, (output, difference) = read_wrdata(place / "double_pulse_out.txt", 2)
+    pulses = count_pulses(time, output, supply())
+    for fault in pulses.faults:
+        print(f"note: {fault}", file=sys.stderr)
+    report("pulses", pulses.figure)
+    # Give the second pulse's delay after its hit beside the count
+    if pulses.complete == 2 and not pulses.faults:
+        spacing = figure(read_figures(place / "run.log"), "spacing_ns") * 1e-9
+        report("second_delay_ns", (pulses.rises[1] - HIT - spacing) * 1e9)
+
+
+def trip(place):
+    time, (output,) = read_wrdata(place / "trip_out.txt", 1)
+    start = figure(read_figures(place / "run.log"), "start_ns") * 1e-9
+    pulses = count_pulses(time, output, supply())
+    for fault in pulses.faults:
+        print(f"note: {fault}", file=sys.stderr)
+    report("pulses", pulses.figure)
+    # Give the delay and width beside the count, so that mismatch and corners show
+    if pulses.complete == 1 and not pulses.faults:
+        report("delay_ns", (pulses.rises[0] - start) * 1e9)
+        report("width_ns", pulses.widths[0] * 1e9)
 
 
 def rate(place):
@@ -141,7 +167,7 @@ def noise(place):
         report(f"enc_{key}_e", np.sqrt(square) / per_electron)
 
 
-BENCHES = {"hit": hit, "pulse": pulse, "rate": rate, "startup": startup, "noise": noise}
+BENCHES = {"double_pulse": double_pulse, "hit": hit, "pulse": pulse, "rate": rate, "startup": startup, "noise": noise, "trip": trip}
 
 
 def main(argv=None):

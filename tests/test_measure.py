@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from readout.measure import FAULT_WEIGHT, baseline, count_pulses, crossings, peaking_time, settle_time, trip_state
+from readout.measure import FAULT_WEIGHT, baseline, count_pulses, crossings, peaking_time, settle_time, trip_state, undershoot
 from readout.waveform import MeasurementError
 
 VDD = 1.2
@@ -157,3 +157,28 @@ def test_trip_of_an_output_stuck_high():
 def test_trip_needs_a_quiet_span():
     with pytest.raises(MeasurementError):
         trip_state(TIME, logic([(200e-9, 240e-9)]), VDD, quiet_until=0)
+
+
+# Measure the undershoot after a peak
+def bipolar(share):
+    """A 14 ns CR-RC pulse of 0.5 V on a 10 mV level, then a dip of share times its peak at 500 ns."""
+    elapsed = np.clip(TIME - 200e-9, 0, None)
+    pulse = 0.5 * (elapsed / 14e-9) * np.exp(1 - elapsed / 14e-9)
+    dip = share * 0.5 * np.exp(-((TIME - 500e-9) / 30e-9) ** 2)
+    return 0.01 + pulse - dip
+
+
+def test_undershoot_of_a_known_dip():
+    assert undershoot(TIME, bipolar(0.2), 200e-9, 900e-9) == pytest.approx(0.2, abs=0.005)
+    assert undershoot(TIME, bipolar(0.05), 200e-9, 900e-9) == pytest.approx(0.05, abs=0.005)
+
+
+def test_undershoot_of_a_unipolar_pulse_is_zero():
+    assert undershoot(TIME, bipolar(0.0), 200e-9, 900e-9) == 0.0
+
+
+def test_undershoot_refuses_an_inverted_pulse_and_a_short_record():
+    with pytest.raises(MeasurementError):
+        undershoot(TIME, 0.02 - bipolar(0.0), 200e-9, 900e-9)
+    with pytest.raises(MeasurementError):
+        undershoot(TIME[:3], bipolar(0.2)[:3], 200e-9, 900e-9)

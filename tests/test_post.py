@@ -109,6 +109,28 @@ def test_pulse_peaking_and_width(place, capsys):
     out = capsys.readouterr().out
     assert float(out.split("peaking_ns = ")[1].split()[0]) == pytest.approx(14.0, abs=0.2)
     assert float(out.split("width_ns = ")[1].split()[0]) == pytest.approx(50.0, abs=0.3)
+    assert float(out.split("undershoot_pct = ")[1].split()[0]) == pytest.approx(0.0, abs=0.01)
+
+
+# Count the double pulse
+@pytest.mark.parametrize("edges, expected", [([(205e-9, 255e-9), (290e-9, 310e-9)], 2), ([(205e-9, 300e-9)], 1)])
+def test_double_pulse_counts(place, capsys, edges, expected):
+    time = np.linspace(0, 1.2e-6, 12001)
+    write(place / "double_pulse_out.txt", time, logic(time, edges), np.zeros_like(time))
+    (place / "run.log").write_text("spacing_ns = 80\n")
+    post.double_pulse(place)
+    out = capsys.readouterr().out
+    assert f"pulses = {expected}" in out
+    if expected == 2:
+        assert float(out.split("second_delay_ns = ")[1].split()[0]) == pytest.approx(10.5, abs=0.3)
+
+
+def test_double_pulse_without_spacing_fails(place):
+    time = np.linspace(0, 1.2e-6, 12001)
+    write(place / "double_pulse_out.txt", time, logic(time, [(205e-9, 255e-9), (290e-9, 310e-9)]), np.zeros_like(time))
+    (place / "run.log").write_text("gain_mv_per_fc = 3.2\n")
+    with pytest.raises(MeasurementError):
+        post.double_pulse(place)
 
 
 def test_pulse_without_output_fails(place):
@@ -122,3 +144,23 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasurementError):
         post.folder()
+
+
+# Read the discriminator's trip
+def test_trip_delay_and_width(place, capsys):
+    time = np.linspace(0, 400e-9, 4001)
+    write(place / "trip_out.txt", time, logic(time, [(118e-9, 148e-9)]))
+    (place / "run.log").write_text("start_ns = 100\n")
+    post.trip(place)
+    out = capsys.readouterr().out
+    assert "pulses = 1" in out
+    assert float(out.split("delay_ns = ")[1].split()[0]) == pytest.approx(18.5, abs=0.2)
+    assert float(out.split("width_ns = ")[1].split()[0]) == pytest.approx(30.0, abs=0.2)
+
+
+def test_trip_without_start_fails(place):
+    time = np.linspace(0, 400e-9, 4001)
+    write(place / "trip_out.txt", time, logic(time, [(118e-9, 148e-9)]))
+    (place / "run.log").write_text("")
+    with pytest.raises(MeasurementError):
+        post.trip(place)
