@@ -21,8 +21,8 @@ rthn threshold_n vth_n 200
 bshape shape 0 v = time > {start} ? pow((time - {start})/{peaking}, 2)*exp(2*(1 - (time - {start})/{peaking})) : 0
 bsourcep rawp 0 v = 0.78 + {charge*gain/2}*v(shape)
 bsourcen rawn 0 v = 0.78 - {charge*gain/2}*v(shape)
-rdrivep rawp inp 5k
-rdriven rawn inn 5k
+rdrivep rawp inp 18k
+rdriven rawn inn 18k
 csensep inp 0 20f
 csensen inn 0 20f
 

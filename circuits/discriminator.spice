@@ -8,7 +8,7 @@ xhystbias ihyst ihyst vss vss sg13_lv_nmos w=10u l=4u ng=10 as=2.2p ad=1.9p ps=1
 * Tail currents
 xtailin tail_input ibias vss vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 40 uA; 2 um long so the input common mode moves the current little
 xtailth tail_threshold ibias vss vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 40 uA, same as the input tail so both pairs match
-xtailhy tail_mirror ihyst vss vss sg13_lv_nmos w=28u l=4u ng=28 as=5.62p ad=5.32p ps=41.24u pd=38.64u $ 14 uA, 28 reference fingers; the latch's loop gain is about 1.1 at ff_hot and 1.8 at ss_cold
+xtailhy tail_hysteresis ihyst vss vss sg13_lv_nmos w=6u l=4u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u $ 3 uA, six reference fingers; the pair's loop gain is about a third
 
 * Input pair
 xinp sum_a inp tail_input vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 16 um2 for matching; wide for weak inversion at 0.55 V
@@ -21,8 +21,16 @@ xthn sum_a trimn tail_threshold vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.0
 * Trim resistors
 * The DAC moves the threshold by I*R in these resistors, so the trim step follows the
 * resistor and never the pairs' gm.
-xrthp thp trimp vss rppd w=2u l=18.8u b=0 $ about 2.5 kOhm; sets the LSB with the DAC current
-xrthn thn trimn vss rppd w=2u l=18.8u b=0 $ as xrthp
+xrthp thp trimp vss rppd w=2u l=27.6u b=0 $ about 3.7 kOhm; with xrscale sets the LSB at the first cut's 0.74 mV
+xrthn thn trimn vss rppd w=2u l=27.6u b=0 $ as xrthp
+
+* Scale the threshold
+* A 5 fC pulse has a short top, so it trips the discriminator only with an overdrive of about
+* 19% of its height. This resistor passes the same share of the threshold, so the pulse trips at
+* the bench's threshold whatever the channel's gain. A fixed offset in its place held the
+* overdrive in millivolts, and the gain's 11% fall from 27 C to 85 C moved the trimmed
+* threshold by -0.1 fC.
+xrscale trimp trimn vss rppd w=1u l=58.7u b=0 $ 15.6 kOhm: 2*R/(2*R + Rscale) = 0.32
 
 * Resistive loads
 xloada vdd sum_a vss rppd w=2u l=77u b=0 $ 10 kOhm: 0.4 V drop at 40 uA, wide for matching
@@ -40,7 +48,7 @@ xthird third second vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=1
 xthirdsink third ibias vss vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 40 uA, the current of one mirror device
 
 * Output inverters
-xinvan active_n third vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the output inverter, the keeper and the tail switch driver
+xinvan active_n third vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the output inverter and the keeper
 xinvap active_n third vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xinvan
 xinvon out active_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives a kit buffer and 50 fF of wire
 xinvop out active_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xinvon
@@ -52,13 +60,10 @@ xkeepn third active_n vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051
 xkeepp third active_n vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, a twentieth of the 40 uA sink
 
 * Hysteresis pair, cross-coupled on the loads
-* Its tail is switched on while the output is high, so the latch holds a fired state and lowers
-* the falling trip, while the rising trip sees no latch at all. A latch that is always on moves
-* the rising trip with temperature, because its hold current and the input pair's gm both follow
-* T, and that moved the trimmed threshold by up to 0.9 mV between 27 C and 85 C.
-xhystswitch tail_hysteresis active tail_mirror vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ enables the tail; short, as it only switches
-xhysta sum_a sum_b tail_hysteresis vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 16 um2 for matching; short and wide for gm at 7 uA
+* Its loop gain gm*R stays just below one at every corner (highest at ss_cold), so it multiplies
+* the first stage's gain near the trip and the output snaps cleanly on a slow input, with no
+* latching. A latching pair moved the rising trip by up to 0.9 mV between the 27 C trim and
+* 85 C, and a latch switched on by the output chattered on a slowly decaying baseline.
+xhysta sum_a sum_b tail_hysteresis vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 16 um2 for matching; short and wide for gm at 3.5 uA
 xhystb sum_b sum_a tail_hysteresis vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xhysta
-xinvbn active active_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the tail switch only
-xinvbp active active_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xinvbn
 .ends discriminator

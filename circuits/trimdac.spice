@@ -72,19 +72,8 @@ xswitch4p outp t4_bar cell4 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17
 xswitch4n outn t4 cell4 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xswitch4p
 
 * Centre the range
-* A 5 fC pulse needs several mV of overdrive to trip the discriminator within its short top, so
-* mid-code would sit 1.1 to 1.8 fC high (trim bench, no mismatch, 27 C, each process). A fixed
-* 11-unit current into outn lowers the threshold by 4.3 mV, 1.2 to 1.7 fC at the corners' gains.
-* Each centring unit is its own instance in the unit array, so it gets its own mismatch draw.
-xcentre_0 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
-xcentre_1 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
-xcentre_2 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
-xcentre_3 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
-xcentre_4 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
-xcentre_5 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
-xcentre_6 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
-xcentre_7 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
-xcentre_8 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
-xcentre_9 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
-xcentre_10 outn bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit; 11 give 1.6 uA
+* Two units into outp raise the threshold by about 0.2 fC, which places mid-code on the
+* threshold with no mismatch at 27 C (trim bench, each process).
+xcentre_0 outp bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit, 148 nA
+xcentre_1 outp bias_p vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ centring unit, 148 nA
 .ends trimdac

@@ -23,7 +23,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 
 
 def read_figures(folder):
-    """Every `name = number` line of the run logs under a folder, in order of name."""
+    """Every value printed as `name = number` in the run logs under a folder, by name."""
     figures = {}
     for log in sorted(folder.glob("spec/*/*/*.log")):
         for line in log.read_text(errors="replace").splitlines():
@@ -73,8 +73,7 @@ def main(argv=None):
         if name not in CORNERS:
             parser.error(f"unknown crossing {name}; known: {', '.join(CORNERS)}")
 
-    # Record what is run
-    # A dirty work tree means that the figures are not those of the commit.
+    # Record the commit, which is marked dirty when the work tree differs from it
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     print(f"crossings: commit {commit or 'unknown'}, {time.strftime('%Y-%m-%d %H:%M')}", flush=True)
 

@@ -21,8 +21,9 @@ RECORD = HIT + AFTER + 10e-9
 DETECTOR_PF = 56.0
 TRIM_TEMP, TRIM_VDD = 27.0, 1.2
 
-# The diffamp's output resistance, seen by the search instance's inputs
-DRIVE_OHM = 5000.0
+# The diffamp's output resistance, seen by the search instance's inputs: its 40 and 56 kOhm
+# dividers in parallel with its load and pair devices
+DRIVE_OHM = 18000.0
 
 
 def environment(name):

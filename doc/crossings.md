@@ -1,0 +1,284 @@
+# Range crossings
+
+The channel is signed off at three corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.14 V, −20 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs). Each of them moves process, supply, temperature and passives the same way, but the specification allows any supply from 1.14 to 1.26 V at any temperature from −20 to 85 C, with the passives at either end. Four crossings that no sign-off corner covers are run here: slow and cold with fast passives, fast and hot at the low supply with either passive corner, and slow and hot at the low supply. Each block's shortest bench is run once at each of them, outside CI.
+
+| Crossing | MOS | Supply | Temperature | Passives (res, cap, hbt) |
+|---|---|---|---|---|
+| ss_cold_bcs | ss | 1.14 V | −20 C | bcs |
+| ff_low_hot_bcs | ff | 1.14 V | 85 C | bcs |
+| ff_low_hot_wcs | ff | 1.14 V | 85 C | wcs |
+| ss_low_hot_wcs | ss | 1.14 V | 85 C | wcs |
+
+## Running the crossings
+
+The crossings are defined in `crossings/channel.toml`, which includes `signoff/channel.toml` and adds the four corners and the block benches. CI runs only the configurations in `signoff/`, so it never runs this one. You run every bench at every crossing with
+
+    make crossings
+
+which calls `python3 -m readout.crossings`. For each bench and crossing it runs `signoff sim crossings/channel.toml BENCH --corner CROSSING --out build/crossings/BENCH-CROSSING -j 3`, prints what signoff prints, collects every figure that the run logs hold, and ends with one table a bench. It finishes every run before it exits non-zero for a run that failed or printed no figure. `--bench` and `--corner` take names with commas, so that after a change to the discriminator you re-run its two benches with
+
+    python3 -m readout.crossings --bench startup,discriminator_trip
+
+| Bench | Block | What it shows at a crossing |
+|---|---|---|
+| preamp_block | preamplifier | standing currents and voltages, input impedance to 50 MHz, current gain to 15 µA |
+| preamp_balance | preamplifier | signal less dummy output current (the project's dummy_balance row) |
+| shaper_pulse | shaper and differential amplifier | gain, peaking time, width and tail residual of a 50 fC chamber pulse |
+| blr_block | baseline restorer | standing baseline, and τ from a 1 µA imbalance stepped in at 20 µs (`--at offset=1e-6 --at step=1`) |
+| discriminator_trip | discriminator and trim DAC | static and ramp trips, hysteresis, code sweep, 20 and 150 fC shaped pulses |
+| startup | whole channel | start-up from a zero state and one 20 fC hit, five mismatch samples (the startup_settle and startup_hit rows) |
+
+## Runs
+
+| Run | Commit | Date | Command | Result |
+|---|---|---|---|---|
+| A | 2a7ab14 | 2026-12-22 | `python3 -m readout.crossings` | 23 of 24 runs gave their figures. Startup at ff_low_hot_bcs failed (sample 1). |
+| B | 608f14d | 2026-12-23 | `python3 -m readout.crossings` | 20 of 24 runs gave their figures. Startup failed at every crossing (2, 4, 4 and 2 of 5 samples). |
+
+Both runs were made in a clean export of the commit with the work tree's `crossings/channel.toml` and `readout/crossings.py`, because the work tree held uncommitted edits of other blocks at the time. Run A has the first discriminator, whose hysteresis is steered from the output. Run B has the discriminator with the cross-coupled hysteresis pair on the input stage's loads and the trim DAC with its centring units split. The preamplifier, shaper, restorer and balance benches printed the same figures in both runs.
+
+## Results by block
+
+| Block | Works at every crossing | Notes |
+|---|---|---|
+| Preamplifier | yes | current gain 0.9997 to 0.9998 up to 15 µA. The input impedance at 50 MHz is 31.3 to 32.1 Ω at the three hot crossings, above the plan's 20 to 30 Ω (already listed as preamp_input_impedance). dummy_balance holds (−0.36 to −0.82 µA). |
+| Shaper and differential amplifier | yes | peaking 10.9 to 14.5 ns, width above a thirtieth of the peak 20.9 to 29.3 ns. The tail residual is 0.13% at ff_low_hot_wcs and 0.16% at ss_low_hot_wcs, above the plan's 0.1%. The gain is 2.53 mV/fC at ff_low_hot_bcs. |
+| Baseline restorer | yes | τ is 60 µs at ss_cold_bcs and 120 to 141 µs at the hot crossings, above the 118 µs of ff_hot. |
+| Discriminator and trim DAC, run A | yes | one pulse for each shaped pulse, two ramp edges, hysteresis 2.8 to 3.7 mV, monotonic code sweep. |
+| Discriminator and trim DAC, run B | no | one pulse for each shaped pulse and two ramp edges, but the hysteresis falls to 0.44 to 0.92 mV at the three hot crossings (3.28 mV at ss_cold_bcs), and at ss_cold_bcs the code sweep is not monotonic between codes 24 and 26 (dnl −2.47 to 1.59 LSB). Whether the DAC or the DC sweep of the new latch causes this was not examined. |
+| Whole channel start-up, run A | no | ff_low_hot_bcs sample 1 stops at 575 µs (below). Every other sample settles within 932.5 µs and gives one pulse. |
+| Whole channel start-up, run B | no | 12 of 20 samples fail (below). |
+
+## Locked rows at the crossings
+
+Only the startup bench measures locked rows directly. In run A startup_settle and startup_hit are met at ss_cold_bcs, ff_low_hot_wcs and ss_low_hot_wcs (settle at most 932.5 µs, ff_low_hot_wcs sample 4, against 1000 µs), and at ff_low_hot_bcs they cannot be shown, because sample 1 stops. In run B neither row can be shown at any crossing. Note that the margin of startup_settle at ff_low_hot_wcs is 67 µs, against 213 µs at ff_hot (787 µs at most).
+
+The block figures bear on some rows without measuring them. The shaper's peaking time and width lie well inside peaking_time (8 to 20 ns) and pulse_width (80 ns), and the discriminator gives one clean pulse at 20 and 150 fC in both runs. The rows of the whole-channel benches (hit, pulse, noise, rate, preamp_loop, blr_loop and trim) were not run at the crossings, so function_corners, enc, peaking_time, pulse_width, baseline_shift, rate_pulses, the phase margins, trimmed_offset and trim_range are not shown there.
+
+## Start-up failures
+
+In run A the only failure is the stall listed as D1 in the Design review of the channel plan, Review of the first cut. Sample 1 at ff_low_hot_bcs stops at 575.148 µs with "Timestep too small ... trouble with node ib_shaper", as the baseline decays through the discriminator's falling trip (3.98 mV at the stop). The output had been high since 1.22 µs. The other four samples settle in 681 to 806.5 µs.
+
+The cause lies in the discriminator and not in the bench or the shaper. The evidence follows.
+
+- The named node is not where the step collapses. ngspice names the first node in its node order that misses its convergence test, and the bias pins of `benches/board.inc` are the first nodes of every deck (ib_shaper is the sixth). ib_shaper stays within 2 µV of 0.276538 V from 5 µs to the stop, and the reference's roll-off is flat there (its tanh argument is about 54).
+- At the stop the discriminator's third stage is passing through its linear range. It fell from 0.84 to 0.66 V over the last 10 µs, and the first output inverter had risen to 91 mV.
+- Moving the bshaper line below bdac, which changes only the node order, lets the same sample run through, as do the reference without roll-off, the shaper's start-up follower with its gate on vss, 1 pF on ib_shaper and the keeper disconnected. Single runs therefore show nothing, and each change below was tested on many seeded runs. With 100 Newton iterations a step (itl4=100) the sample stops at the same time.
+- The discriminator alone stops the same way. A deck of the discriminator, its DAC and output buffer, fed by the bench's references and driven through 4 kΩ by a differential input that decays from 125 mV with a 110 µs time constant, was run at ff_low_hot_bcs on mismatch seeds 1 to 40 with maximum steps of 1 to 8 µs. It stops at the falling trip in 13 of 1160 runs, naming its own first pin, ib_disc. No preamplifier, shaper or restorer is needed.
+
+| Change in the discriminator-alone deck (one at a time) | Runs that stop | Same runs without the change |
+|---|---|---|
+| references without roll-off | 6 of 1160 | 13 of 1160 |
+| 1 pF on each bias pin | 7 of 580 | 10 of 580 |
+| keeper disconnected | 3 of 580 | 10 of 580 |
+| hysteresis current off | 4 of 290 | 5 of 290 |
+| keeper 0.5/2 µm in place of 0.15/10 µm | 4 of 580 | 10 of 580 |
+| keeper disconnected and hysteresis current off | 113 of 580 | 10 of 580 |
+| the output inverters and buffer alone, on a slow ramp | 0 of 580 | |
+
+The stops come at the discriminator's falling trip, and they are far more frequent when neither the keeper nor the hysteresis acts, so that the second and third stages pass through their high-gain range slowly. Each of the other changes stays within the scatter of these counts, so the bench's references and the shaper's start-up do not cause it. The keeper acts only on the third stage and the hysteresis only after the output has switched, so a slowly decaying baseline carries the stages through their linear range over tens of microseconds, and ngspice does not converge on the step where the output snaps. A shorter maximum step makes a stop rarer but does not prevent it (stops were seen at 1.25 µs). The discriminator must therefore pass a slow input through its trip without such a linear stretch before the startup rows can be shown at this crossing.
+
+In run B the discriminator with the cross-coupled pair fails more often. In eight of the fifteen samples at the three hot crossings its output toggles 43 to 1299 times between 5 µs and 1 ms as the baseline decays through the trip, and four runs stop during the toggling. Four samples fail before the transient, in the closed-loop operating point ("Transient op failed"). At ss_cold_bcs the output does not toggle, and two samples stop at 268 and 325 µs, near the time at which the other samples' outputs fall (262 to 314 µs). The hysteresis of 0.44 to 0.92 mV at the hot crossings (discriminator_trip) is far less than before. The same failures appear at the sign-off corners (startup at tt, ss_cold and ff_hot on 608f14d: 1, 1 and 4 of 5 samples fail), so the locked startup rows fail there too.
+
+| Run | Crossing | Sample | Failure |
+|---|---|---|---|
+| A | ff_low_hot_bcs | 1 | time step too small at 575.148 µs (ib_shaper) |
+| B | ss_cold_bcs | 3, 5 | time step too small at 268.2 and 325.1 µs |
+| B | ff_low_hot_bcs | 1, 2, 3 | time step too small at 491.8, 465.9 and 480.1 µs |
+| B | ff_low_hot_bcs | 4 | closed-loop operating point failed |
+| B | ff_low_hot_wcs | 1 | time step too small at 531.3 µs |
+| B | ff_low_hot_wcs | 2, 3, 4 | closed-loop operating point failed (sample 2 also stopped at 517.1 µs) |
+| B | ss_low_hot_wcs | 2, 4 | time step too small at 416.8 and 514.3 µs |
+
+Note that the startup bench counts pulses only after 1 ms, so output toggling during the settle is not caught by startup_hit. Sample 3 at ss_low_hot_wcs in run B toggled 339 times and still gave its figures.
+
+## Figures
+
+Every figure that a run printed is given below, rounded to four significant digits (the run logs under `build/crossings/` hold the full values). A range is over the values printed under one name: the code sweep, the two shaped pulses, or the mismatch samples. In the startup tables settle_us and pulses come from the samples that ran through, and the other figures include what the failed samples printed before they stopped.
+
+### Preamplifier (preamp_block, runs A and B)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| booster_ma | 1.013 | 1.164 | 1.143 | 1.058 |
+| delta_15u | -1.5e-05 | -1.5e-05 | -1.5e-05 | -1.5e-05 |
+| drain_v | 0.201 | 0.1885 | 0.2171 | 0.2327 |
+| gain_15u | 0.9998 | 0.9998 | 0.9998 | 0.9997 |
+| gain_50m | 0.8871 | 0.8785 | 0.8838 | 0.8714 |
+| gain_low | 0.9998 | 0.9997 | 0.9997 | 0.9998 |
+| gate_v | 0.7998 | 0.4263 | 0.4254 | 0.6403 |
+| in_ref_v | 0.3718 | 0.188 | 0.1855 | 0.2861 |
+| in_v | 0.4188 | 0.2502 | 0.2468 | 0.347 |
+| load_v | 1.045 | 1.029 | 1.007 | 1.017 |
+| out_dummy_ua | -24.54 | -23.99 | -23.7 | -24.24 |
+| out_mismatch_ua | -0.3591 | -0.7367 | -0.8243 | -0.4876 |
+| out_signal_ua | -24.9 | -24.73 | -24.53 | -24.73 |
+| out_v | 0.7817 | 0.7777 | 0.701 | 0.6974 |
+| ref_booster_ma | 0.3099 | 0.3761 | 0.3705 | 0.3349 |
+| ref_gate_v | 0.7451 | 0.3525 | 0.3519 | 0.5675 |
+| ref_sink_v | 0.07089 | 0.07054 | 0.08511 | 0.08703 |
+| sink_v | 0.07193 | 0.07271 | 0.08807 | 0.08878 |
+| slope_0 | -0.9998 | -0.9997 | -0.9997 | -0.9998 |
+| slope_15u | -0.9998 | -0.9998 | -0.9998 | -0.9995 |
+| slope_ratio | 1 | 1 | 1 | 0.9998 |
+| supply_ma | 1.663 | 1.888 | 1.854 | 1.73 |
+| zin_50m_ohm | 23.76 | 31.27 | 31.38 | 32.06 |
+| zin_low_ohm | 24.39 | 27.62 | 29.76 | 32.02 |
+| zin_max_ohm | 26.37 | 30.43 | 31.58 | 33.94 |
+
+### Preamplifier balance (preamp_balance, runs A and B)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| balance_ua | -0.3591 | -0.7367 | -0.8243 | -0.4876 |
+| signal_ua | -24.9 | -24.73 | -24.53 | -24.73 |
+
+### Shaper and differential amplifier (shaper_pulse, runs A and B)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| base | -8.075e-12 | -3.414e-11 | -5.119e-11 | -2.38e-11 |
+| diffamp_dc_gain | 1.526 | 1.4 | 1.465 | 1.641 |
+| diffamp_ua | 183.8 | 200.4 | 195.3 | 183.9 |
+| gain_mv_per_fc | 3.034 | 2.529 | 3.029 | 3.18 |
+| input_v | 0.7802 | 0.7737 | 0.6925 | 0.6925 |
+| out_cm_v | 0.7621 | 0.714 | 0.724 | 0.7396 |
+| peak | 0.1517 | 0.1264 | 0.1515 | 0.159 |
+| peak_mv | 151.7 | 126.4 | 151.5 | 159 |
+| peaking_ns | 10.94 | 11.34 | 14.34 | 14.54 |
+| residual_pct | 0.07609 | 0.09721 | 0.1321 | 0.1605 |
+| shaper_cm_v | 0.7088 | 0.7313 | 0.7284 | 0.7275 |
+| shaper_kohm | 21.78 | 21.77 | 25.81 | 25.7 |
+| shaper_ua | 234.1 | 238.2 | 233.1 | 230.4 |
+| tailmax | 0.0001154 | 0.0001229 | 0.0002 | 0.0002552 |
+| tdown | 1.23e-07 | 1.243e-07 | 1.311e-07 | 1.318e-07 |
+| tpeak | 1.109e-07 | 1.113e-07 | 1.143e-07 | 1.145e-07 |
+| tup | 1.021e-07 | 1.022e-07 | 1.026e-07 | 1.026e-07 |
+| width_ns | 20.92 | 22.14 | 28.51 | 29.25 |
+
+### Baseline restorer (blr_block, runs A and B)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| base_mv | 0.1304 | 0.06598 | 0.06543 | 0.1677 |
+| early_mv | 8.673 | 9.049 | 10.71 | 16.26 |
+| final_mv | 0.1138 | -0.07609 | -0.1845 | -0.01115 |
+| hold_minus_vref_mv | -0.2669 | -0.1601 | -0.146 | -0.3445 |
+| late_mv | 1.619 | 4.101 | 5.275 | 7.088 |
+| out_cm_v | 0.7624 | 0.7129 | 0.7226 | 0.7402 |
+| tau_us | 59.58 | 126.4 | 141.2 | 120.4 |
+
+### Discriminator and trim DAC (discriminator_trip, run A)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| dac_current_ua | 15.17 | 15.23 | 15.23 | 15.18 |
+| dac_idle | -1.517e-05 | -1.523e-05 | -1.523e-05 | -1.518e-05 |
+| delay_150fc_ns | 3.923 | 4.073 | 4.017 | 4.362 |
+| delay_20fc_ns | 4.634 | 4.946 | 4.874 | 5.303 |
+| disc_current_ua | 142.2 | 154.3 | 152.9 | 144.8 |
+| disc_idle | -0.0001422 | -0.0001543 | -0.0001529 | -0.0001448 |
+| dnl_max_lsb | 0.05682 | 0.03564 | 0.03334 | 0.03911 |
+| dnl_min_lsb | -0.01366 | -0.03341 | -0.02407 | -0.01863 |
+| excess_150fc_ns | 7.355 | 9.111 | 11.25 | 10.56 |
+| excess_20fc_ns | 8.047 | 9.674 | 12.01 | 11.23 |
+| hysteresis_mv | 2.8 | 3.1 | 3.66 | 3.54 |
+| in_down | 1.219e-07 to 1.344e-07 | 1.219e-07 to 1.344e-07 | 1.219e-07 to 1.344e-07 | 1.219e-07 to 1.344e-07 |
+| in_up | 9.528e-08 to 9.699e-08 | 9.528e-08 to 9.699e-08 | 9.528e-08 to 9.699e-08 | 9.528e-08 to 9.699e-08 |
+| lsb_mv | 0.7097 | 0.7242 | 0.871 | 0.8661 |
+| monotonic | 1 | 1 | 1 | 1 |
+| offset_mv | -3.574 | -3.624 | -4.449 | -4.349 |
+| out_down | 1.346e-07 to 1.456e-07 | 1.366e-07 to 1.476e-07 | 1.388e-07 to 1.496e-07 | 1.385e-07 to 1.493e-07 |
+| out_up | 9.92e-08 to 1.016e-07 | 9.935e-08 to 1.019e-07 | 9.929e-08 to 1.019e-07 | 9.964e-08 to 1.023e-07 |
+| over_threshold_150fc_ns | 39.1 | 39.1 | 39.1 | 39.1 |
+| over_threshold_20fc_ns | 24.95 | 24.95 | 24.95 | 24.95 |
+| pulses_150fc | 1 | 1 | 1 | 1 |
+| pulses_20fc | 1 | 1 | 1 | 1 |
+| ramp_down | 0.009627 | 0.009228 | 0.007929 | 0.008131 |
+| ramp_edges | 2 | 2 | 2 | 2 |
+| ramp_trip_fall_mv | 9.627 | 9.228 | 7.929 | 8.131 |
+| ramp_trip_rise_mv | 13.1 | 13.09 | 12.37 | 12.46 |
+| ramp_up | 0.0131 | 0.01309 | 0.01237 | 0.01246 |
+| range_down_mv | 11 | 11.25 | 13.47 | 13.42 |
+| range_up_mv | 11 | 11.2 | 13.53 | 13.43 |
+| static_down | 0.009971 | 0.009611 | 0.008331 | 0.008531 |
+| static_up | 0.01277 | 0.01271 | 0.01199 | 0.01207 |
+| sweep_up | 0.001426 to 0.02343 | 0.001126 to 0.02358 | -0.001924 to 0.02508 | -0.001774 to 0.02508 |
+| trip_fall_mv | 9.971 | 9.611 | 8.331 | 8.531 |
+| trip_rise_code0_mv | 1.426 | 1.126 | -1.924 | -1.774 |
+| trip_rise_code15_mv | 12.08 | 12.03 | 11.13 | 11.23 |
+| trip_rise_code16_mv | 12.78 | 12.73 | 11.98 | 12.08 |
+| trip_rise_code31_mv | 23.43 | 23.58 | 25.08 | 25.08 |
+| trip_rise_mv | 12.77 | 12.71 | 11.99 | 12.07 |
+
+### Discriminator and trim DAC (discriminator_trip, run B)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| dac_current_ua | 15.17 | 15.23 | 15.23 | 15.18 |
+| dac_idle | -1.517e-05 | -1.523e-05 | -1.523e-05 | -1.518e-05 |
+| delay_150fc_ns | 3.421 | 3.497 | 3.405 | 3.724 |
+| delay_20fc_ns | 4.017 | 4.158 | 4.012 | 4.403 |
+| disc_current_ua | 170 | 184.8 | 182.5 | 173 |
+| disc_idle | -0.00017 | -0.0001848 | -0.0001825 | -0.000173 |
+| dnl_max_lsb | 1.589 | 0.03564 | 0.2056 | 0.21 |
+| dnl_min_lsb | -2.47 | -0.03341 | -0.1963 | -0.1933 |
+| excess_150fc_ns | 13.29 | 12.89 | 13.43 | 15.4 |
+| excess_20fc_ns | 15.33 | 14.29 | 13.37 | 17.58 |
+| hysteresis_mv | 3.28 | 0.54 | 0.44 | 0.92 |
+| in_down | 1.219e-07 to 1.344e-07 | 1.219e-07 to 1.344e-07 | 1.219e-07 to 1.344e-07 | 1.219e-07 to 1.344e-07 |
+| in_up | 9.528e-08 to 9.699e-08 | 9.528e-08 to 9.699e-08 | 9.528e-08 to 9.699e-08 | 9.528e-08 to 9.699e-08 |
+| lsb_mv | 0.7145 | 0.7242 | 0.871 | 0.8677 |
+| monotonic | 0 | 1 | 1 | 1 |
+| offset_mv | -3.374 | -3.399 | -4.349 | -4.149 |
+| out_down | 1.413e-07 to 1.511e-07 | 1.404e-07 to 1.508e-07 | 1.393e-07 to 1.512e-07 | 1.439e-07 to 1.535e-07 |
+| out_up | 9.87e-08 to 1.01e-07 | 9.877e-08 to 1.011e-07 | 9.868e-08 to 1.01e-07 | 9.9e-08 to 1.014e-07 |
+| over_threshold_150fc_ns | 39.1 | 39.1 | 39.1 | 39.1 |
+| over_threshold_20fc_ns | 24.95 | 24.95 | 24.95 | 24.95 |
+| pulses_150fc | 1 | 1 | 1 | 1 |
+| pulses_20fc | 1 | 1 | 1 | 1 |
+| ramp_down | 0.008714 | 0.01169 | 0.01047 | 0.01005 |
+| ramp_edges | 2 | 2 | 2 | 2 |
+| ramp_trip_fall_mv | 8.714 | 11.69 | 10.47 | 10.05 |
+| ramp_trip_rise_mv | 13.22 | 13.22 | 12.32 | 12.55 |
+| ramp_up | 0.01322 | 0.01322 | 0.01232 | 0.01255 |
+| range_down_mv | 11 | 11.22 | 13.52 | 13.42 |
+| range_up_mv | 11.15 | 11.22 | 13.47 | 13.47 |
+| static_down | 0.009711 | 0.01241 | 0.01163 | 0.01135 |
+| static_up | 0.01299 | 0.01295 | 0.01207 | 0.01227 |
+| sweep_up | 0.001626 to 0.02378 | 0.001376 to 0.02383 | -0.001874 to 0.02513 | -0.001574 to 0.02533 |
+| trip_fall_mv | 9.711 | 12.41 | 11.63 | 11.35 |
+| trip_rise_code0_mv | 1.626 | 1.376 | -1.874 | -1.574 |
+| trip_rise_code15_mv | 12.28 | 12.23 | 11.23 | 11.43 |
+| trip_rise_code16_mv | 12.98 | 12.98 | 12.08 | 12.28 |
+| trip_rise_code31_mv | 23.78 | 23.83 | 25.13 | 25.33 |
+| trip_rise_mv | 12.99 | 12.95 | 12.07 | 12.27 |
+
+### Start-up (startup, run A)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| calibration_base | -0.002357 to 0.001717 | -0.002389 to 0.001665 | -0.002369 to 0.001658 | -0.002311 to 0.001865 |
+| calibration_top | 0.1397 to 0.152 | 0.1102 to 0.1202 | 0.1276 to 0.1412 | 0.1385 to 0.1546 |
+| final_baseline_mv | -2.357 to 1.717 | -2.389 to 1.665 | -2.369 to 1.658 | -2.311 to 1.865 |
+| final_hold_v | 0.7563 to 0.9238 | 0.5472 to 0.6866 | 0.5308 to 0.7011 | 0.6946 to 0.8474 |
+| final_vref_v | 0.8193 to 0.8241 | 0.5828 to 0.5876 | 0.5827 to 0.5875 | 0.7402 to 0.7451 |
+| gain_mv_per_fc | 2.841 to 3.016 | 2.253 to 2.385 | 2.599 to 2.832 | 2.816 to 3.066 |
+| pulses | 1 | 1 | 1 | 1 |
+| settle_us | 326.3 to 459.1 | 681 to 806.5 | 756.4 to 932.5 | 565.1 to 795.4 |
+| threshold_mv | 14.21 to 15.08 | 11.26 to 11.92 | 13 to 14.16 | 14.08 to 15.33 |
+
+### Start-up (startup, run B)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| calibration_base | -0.002357 to 0.001717 | -0.002389 to 0.001665 | -0.002369 to 0.001657 | -0.002311 to 0.001865 |
+| calibration_top | 0.1372 to 0.147 | 0.1057 to 0.1147 | 0.1231 to 0.1369 | 0.1341 to 0.149 |
+| final_baseline_mv | -2.357 to 1.717 | -1.541 to 1.665 | -1.506 to 0.9786 | -2.311 to 1.865 |
+| final_hold_v | 0.7563 to 0.9238 | 0.5472 to 0.6866 | 0.5695 to 0.7011 | 0.6946 to 0.8474 |
+| final_vref_v | 0.8193 to 0.8241 | 0.5828 to 0.5876 | 0.5852 to 0.5875 | 0.7402 to 0.7451 |
+| gain_mv_per_fc | 2.792 to 2.922 | 2.161 to 2.308 | 2.51 to 2.743 | 2.729 to 2.958 |
+| pulses | 1 | 1 | 1 | 1 |
+| settle_us | 329.1 to 433.4 | 815.2 | 932.7 | 568.1 to 763.6 |
+| threshold_mv | 13.96 to 14.61 | 10.8 to 11.54 | 12.55 to 13.71 | 13.65 to 14.79 |
+
