@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import count_pulses, peaking_time, settle_time, undershoot
+from .measure import count_pulses, crossings, peaking_time, settle_time, undershoot
 from .waveform import MeasurementError, figure, read_figures, read_wrdata
 
 HIT = 200e-9
@@ -105,8 +105,11 @@ def startup(place):
     pulses = count_pulses(time[hit_window], output[hit_window], supply())
     for fault in pulses.faults:
         print(f"note: {fault}", file=sys.stderr)
+    # Count the output's rises while the baseline settles; more than one is chatter
+    rises, _ = crossings(time[~hit_window], output[~hit_window], supply() / 2)
     report("settle_us", settle * 1e6)
     report("pulses", pulses.figure)
+    report("rises_before_hit", len(rises))
 
 
 CLASSES = (("nmos", re.compile(r"^nsg13_lv_nmos")), ("pmos", re.compile(r"^nsg13_lv_pmos")),

@@ -61,10 +61,10 @@ def test_hit_counts(place, capsys, edges, expected):
 
 
 # Settle the start-up baseline
-def startup_case(place, tau, hold=0.70, final_mv=2.0):
+def startup_case(place, tau, hold=0.70, final_mv=2.0, early=()):
     time = np.linspace(0, 1.1e-3, 11001)
     difference = (final_mv - 100.0 * np.exp(-time / tau)) / 1000
-    output = logic(time, [(1.0501e-3, 1.0502e-3 + 25e-9)])
+    output = logic(time, list(early) + [(1.0501e-3, 1.0502e-3 + 25e-9)])
     write(place / "startup_out.txt", time, output, difference)
     (place / "run.log").write_text(f"final_baseline_mv = {final_mv}\ngain_mv_per_fc = 3.2\n"
                                    f"final_hold_v = {hold}\nfinal_vref_v = 0.70\n")
@@ -76,6 +76,15 @@ def test_startup_settles(place, capsys):
     out = capsys.readouterr().out
     settle = float(out.split("settle_us = ")[1].split()[0])
     assert settle == pytest.approx(100 * math.log(100 / 1.6), rel=0.01)
+    assert "pulses = 1" in out
+    assert "rises_before_hit = 0" in out
+
+
+def test_startup_counts_chatter_before_the_hit(place, capsys):
+    startup_case(place, 100e-6, early=[(10e-6, 200e-6), (300e-6, 310e-6), (400e-6, 420e-6)])
+    post.startup(place)
+    out = capsys.readouterr().out
+    assert "rises_before_hit = 3" in out
     assert "pulses = 1" in out
 
 

@@ -137,6 +137,7 @@ let dac_current_ua = -dac_idle*1e6
 print ramp_trip_rise_mv ramp_trip_fall_mv ramp_edges disc_current_ua dac_current_ua
 if ramp_edges gt 2
   echo "error: the output chattered on the ramp"
+  quit 1
 end
 
 * Sweep the trim code, rising trip only
@@ -232,6 +233,7 @@ if pulsesc gt 0.5
     print pulses_{$this_charge}fc over_threshold_{$this_charge}fc_ns excess_{$this_charge}fc_ns delay_{$this_charge}fc_ns
     if ups ne 1
       echo "error: $this_charge fC gave other than one output pulse"
+      quit 1
     end
   end
 end
