@@ -22,13 +22,13 @@ PADS = {"Metal1": 0.31, "Metal2": 0.4, "Metal3": 0.4}
 WIDTH = 0.28
 
 # Trim DAC plan
-CENTRING_UNITS = 11
+CENTRING_UNITS = 2
 COLUMNS = 3
 REFERENCE_UNITS = 27
 PITCH_X = 9.0
 PITCH_Y = 1.95
-TRACKS = {"bias_p": 1.2, "outn": 2.2, "cell4": 3.2, "cell3": 4.2, "cell2": 5.2, "cell1": 6.2, "cell0": 7.2}
-BUSES = ["cell0", "cell1", "cell2", "cell3", "cell4", "outn", "bias_p"]
+TRACKS = {"bias_p": 1.2, "outp": 2.2, "cell4": 3.2, "cell3": 4.2, "cell2": 5.2, "cell1": 6.2, "cell0": 7.2}
+BUSES = ["cell0", "cell1", "cell2", "cell3", "cell4", "outp", "bias_p"]
 UNIT = {"w": "1u", "l": "8u", "ng": 1}
 
 
@@ -143,14 +143,14 @@ def guard_ring(cell, kind, x1, y1, x2, y2, width=1.0):
 
 
 def centroid_plan(columns, centring):
-    """Sites of the unit array, each with its net: cellk for bit k, outn for a centring unit, or dummy.
+    """Sites of the unit array, each with its net: cellk for bit k, outp for a centring unit, or dummy.
 
     Every group is point-symmetric about the centre site, which holds bit 0. Pairs are handed out
     from the centre outwards to the group that has the smallest share of its pairs so far, so that
     each group spreads over the whole array.
     """
-    needed = 31 + centring + 3 * (centring % 2)
-    rows = math.ceil(needed / columns)
+    assert centring % 2 == 0, "centring units must come in mirrored pairs"
+    rows = math.ceil((31 + centring) / columns)
     rows += 1 - rows % 2
     middle = (columns // 2, rows // 2)
     sites = {(column, row): "dummy" for column in range(columns) for row in range(rows)}
@@ -159,23 +159,10 @@ def centroid_plan(columns, centring):
         return (2 * middle[0] - site[0], 2 * middle[1] - site[1])
 
     sites[middle] = "cell0"
-    pairs = {"cell1": 1, "cell2": 2, "cell3": 4, "cell4": 8, "outn": centring // 2}
-    taken = {middle}
-
-    # Balance an odd centring count
-    # Three units whose offsets sum to zero keep the centroid, and their mirror images stay dummies.
-    # A lone unit cannot, since bit 0 holds the centre, so it sits just above it.
-    if centring % 2:
-        odd = [(middle[0] + 1, middle[1] + 1), (middle[0] - 1, middle[1] + 1), (middle[0], middle[1] - 2)]
-        if centring == 1:
-            odd = [(middle[0], middle[1] + 1)]
-        for site in odd:
-            sites[site] = "outn"
-        pairs["outn"] = (centring - len(odd)) // 2
-        taken |= set(odd) | {mirror(site) for site in odd}
+    pairs = {"cell1": 1, "cell2": 2, "cell3": 4, "cell4": 8, "outp": centring // 2}
 
     # Hand out the pairs
-    upper = [site for site in sites if site not in taken and (site[1], site[0]) > (middle[1], middle[0])]
+    upper = [site for site in sites if (site[1], site[0]) > (middle[1], middle[0])]
     upper.sort(key=lambda s: (math.hypot((s[0] - middle[0]) * PITCH_X, (s[1] - middle[1]) * PITCH_Y), s))
     given = dict.fromkeys(pairs, 0)
     for site in upper:
@@ -186,12 +173,11 @@ def centroid_plan(columns, centring):
         sites[site] = sites[mirror(site)] = group
         given[group] += 1
 
-    # Check each bit's centroid
-    for bit in range(5):
-        placed = [site for site, net in sites.items() if net == f"cell{bit}"]
-        assert len(placed) == 2 ** bit, f"bit {bit} has {len(placed)} units"
+    # Check each group's count and centroid
+    for group, count in [(f"cell{bit}", 2 ** bit) for bit in range(5)] + [("outp", centring)]:
+        placed = [site for site, net in sites.items() if net == group]
+        assert len(placed) == count, f"{group} has {len(placed)} units"
         assert sum(s[0] - middle[0] for s in placed) == 0 and sum(s[1] - middle[1] for s in placed) == 0
-    assert sum(net == "outn" for net in sites.values()) == centring
     return sites, rows
 
 
@@ -292,9 +278,9 @@ def draw_trimdac(layout):
     wire(cell, "Metal3", [(left, outn_y), (right, outn_y)], 0.4)
     label(cell, "Metal3", "outp", left + 0.3, outp_y)
     label(cell, "Metal3", "outn", left + 0.3, outn_y)
-    via(cell, 0.5, bus_y["outn"], "Metal2", "Metal3")
-    wire(cell, "Metal2", [(0.5, bus_y["outn"]), (0.5, outn_y)])
-    via(cell, 0.5, outn_y, "Metal2", "Metal3")
+    via(cell, 0.5, bus_y["outp"], "Metal2", "Metal3")
+    wire(cell, "Metal2", [(0.5, bus_y["outp"]), (0.5, outp_y)])
+    via(cell, 0.5, outp_y, "Metal2", "Metal3")
 
     # Draw a slice for each bit with its two switches, inverter and riser
     inverter_y = switch_y + 3.0
@@ -405,13 +391,13 @@ def draw_trimdac(layout):
 # Every net that joins rows runs on its own Metal3 lane left of the rows. The summing nodes
 # flank the vdd lane, with a bias lane of about the same overlap on their other sides, so that
 # they see the same load and little of each other.
-LANES = ["tail_mirror", "tail_hysteresis", "third", "second", "mirror", "tail_second", "tail_threshold",
+LANES = ["tail_hysteresis", "third", "second", "mirror", "tail_second", "tail_threshold",
          "tail_input", "ihyst", "sum_a", "vdd", "sum_b", "ibias"]
 LANE_PITCH = 0.8
 COLUMN_X = 11.2
 ROWS_X = 15.5
 PAIR_TRACKS = {"a": 0.8, "source": 2.0, "b": 3.2}
-HYSTERESIS_UNITS = ["ttht", "thtt", "ttht", "thtt", "tht"]
+HYSTERESIS_UNITS = ["htht", "hthh"]
 
 
 class Lanes:
@@ -501,11 +487,11 @@ def dummy(cell, kind, x, y, finger, length, rail):
     return device
 
 
-def resistor(cell, x, y, length, turned=False):
-    """A 2 um wide rppd segment with its body from (x, y), along y or turned along x; returns its two heads."""
-    master = cell.layout().create_cell("rppd", "SG13_dev", {"w": "2u", "l": f"{length:g}u", "b": "0"})
+def resistor(cell, x, y, length, turned=False, width=2.0):
+    """An rppd segment with its body from (x, y), along y or turned along x; returns its two heads."""
+    master = cell.layout().create_cell("rppd", "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u", "b": "0"})
     if turned:
-        place = db.DTrans(db.DTrans.R270, db.DVector(x, y + 2.0))
+        place = db.DTrans(db.DTrans.R270, db.DVector(x, y + width))
     else:
         place = db.DTrans(db.DVector(x, y))
     cell.insert(db.DCellInstArray(master.cell_index(), place))
@@ -536,6 +522,15 @@ def resistor_pair(cell, x, y, length, turned):
     for outline in dummies:
         cover(cell, "Metal1", outline)
     return [segments[k][0] for k in (1, 2, 3, 4)], dummies
+
+
+def resistor_chain(cell, x, y, length, count, width):
+    """Segments along y, 1 um apart, joined in series by Metal1 at alternate ends; returns the two free heads."""
+    segments = [resistor(cell, x + (width + 1.0) * k, y, length, width=width) for k in range(count)]
+    for k in range(count - 1):
+        end = 1 - k % 2
+        cover(cell, "Metal1", segments[k][end] + segments[k + 1][end])
+    return segments[0][0], segments[-1][count % 2]
 
 
 def cover(cell, name, outline):
@@ -604,13 +599,13 @@ def draw_discriminator(layout):
                {"third": 1.4, "second": 2.2, "mirror": 3.0}, rail=1.8)
     for net in ("mirror", "second", "third"):
         lanes.take(pmos, net)
-    levels = {"third": well_top - 2.6, "active_n": well_top - 3.3, "active": well_top - 4.0}
+    levels = {"third": well_top - 2.6, "active_n": well_top - 3.3}
 
     # Draw the inverters
     middle = well_top + 0.35
     logic_rail = 9.8
     pins = {}
-    for name, x, widths in [("a", 20.5, ("2u", "1u")), ("o", 23.5, ("2u", "1u")), ("b", 26.5, ("1u", "0.5u"))]:
+    for name, x, widths in [("a", 20.5, ("2u", "1u")), ("o", 23.5, ("2u", "1u"))]:
         p, n, pins[name + "_in"], pins[name + "_out"] = draw_inverter(cell, x, well_top - float(widths[0][:-1]), widths)
         box(cell, "Metal1", p.strips[1].left, 1.8, p.strips[1].right, p.bottom)
         box(cell, "Metal1", n.strips[1].left, n.top, n.strips[1].right, logic_rail)
@@ -633,23 +628,8 @@ def draw_discriminator(layout):
     box(cell, "Metal1", source - 0.08, well_top + 0.72, source + 0.08, logic_rail)
     box(cell, "NWell", 12.3, 0.4, keeper_p.activ.right + 0.4, well_top + 0.31)
 
-    # Draw the tail switch
-    switch_x = 41.5
-    switch = Device(cell, "nmos", switch_x, well_top + 0.7, w="2u", l="0.13u", ng=1)
-    gate = switch.gates[0]
-    box(cell, "GatPoly", gate.left, middle - 0.15, gate.right, switch.bottom)
-    box(cell, "GatPoly", gate.left, middle - 0.15, switch_x + 1.65, middle + 0.15)
-    pad(cell, "Cont", switch_x + 1.41, middle, CONTACT)
-    via(cell, switch_x + 1.41, middle, "Metal1", "Metal3")
-    pins["switch_in"] = (switch_x + 1.41, middle)
-    for strip, net, height in [(switch.strips[0], "tail_hysteresis", well_top + 1.3),
-                               (switch.strips[1], "tail_mirror", well_top + 2.1)]:
-        via(cell, strip.center().x, height)
-        lanes.reach(net, strip.center().x, height)
-
     # Drop the logic pins to their levels
-    for net, names in [("third", ["a_in", "keeper_out"]), ("active_n", ["a_out", "o_in", "b_in", "keeper_in"]),
-                       ("active", ["b_out", "switch_in"])]:
+    for net, names in [("third", ["a_in", "keeper_out"]), ("active_n", ["a_out", "o_in", "keeper_in"])]:
         places = [pins[name][0] for name in names]
         for x in places:
             via(cell, x, middle, "Metal2", "Metal3")
@@ -659,7 +639,7 @@ def draw_discriminator(layout):
     wire(cell, "Metal2", [(pmos.device.centre(1), levels["third"]), (pins["a_in"][0], levels["third"])])
 
     # Stack the sinks and the second stage
-    top = rail(cell, logic_rail, switch.activ.right + 1.0)
+    top = rail(cell, logic_rail, keeper_p.activ.right + 1.0)
     units = [("ibias", "third")] * 2 + [("ibias", "ibias")] + [("ibias", "third")] * 2
     sink = mirror_row(cell, top + 0.5, 4.0, 2.0, units, top, tracks={"third": 2.0})
     lanes.take(sink, "third")
@@ -698,31 +678,36 @@ def draw_discriminator(layout):
                           {"source": "tail_hysteresis", "a": "sum_a", "b": "sum_b",
                            "gate_a": "sum_b", "gate_b": "sum_a"}, lanes)
 
-    # Mirror ihyst into the latch tail
-    y = hysteresis.device.top + 0.7
-    for pattern in HYSTERESIS_UNITS:
-        top = rail(cell, y, ROWS_X + 36.0)
-        units = [("ihyst", "ihyst" if unit == "h" else "tail_mirror") for unit in pattern]
-        row = mirror_row(cell, top + 0.5, 1.0, 4.0, units, top, tracks={"tail_mirror": 0.5})
-        lanes.take(row, "tail_mirror")
-        lanes.take(row, "ihyst")
-        y = row.device.top + 0.7
-
-    # Place the trim resistors
-    heads, dummies = resistor_pair(cell, trim_x, threshold.device.top + 1.5, 9.4, turned=False)
+    # Place the trim resistors with the scale resistor beside them
+    block_y = threshold.device.top + 1.5
+    heads, dummies = resistor_pair(cell, trim_x, block_y, 13.8, turned=False)
     thp, trimn, thn, trimp = heads
+    scale_p, scale_n = resistor_chain(cell, trim_x + 18.0, block_y, 14.675, 4, 1.0)
     label(cell, "Metal1", "thp", thp.center().x, thp.center().y)
     label(cell, "Metal1", "thn", thn.center().x, thn.center().y)
-    for head, net in [(trimp, "trimp"), (trimn, "trimn")]:
-        x = head.center().x
-        line = list(threshold.pins[net])[0]
-        via(cell, x, head.center().y, "Metal1", "Metal3")
-        wire(cell, "Metal3", [(x, head.center().y), (x, line)])
-        via(cell, x, line, "Metal2", "Metal3")
-        threshold.run(net, x)
-        label(cell, "Metal2", net, x, line)
     for outline in dummies:
         box(cell, "Metal1", outline.left, threshold_rail - 0.5, outline.right, outline.bottom)
+
+    # Drop the resistor heads to the threshold gate lines
+    for net, ends in [("trimp", [trimp, scale_p]), ("trimn", [trimn, scale_n])]:
+        line = list(threshold.pins[net])[0]
+        for head in ends:
+            x = head.center().x
+            via(cell, x, head.center().y, "Metal1", "Metal3")
+            wire(cell, "Metal3", [(x, head.center().y), (x, line)])
+            via(cell, x, line, "Metal2", "Metal3")
+        threshold.run(net, x)
+        label(cell, "Metal2", net, x, line)
+
+    # Mirror ihyst into the hysteresis tail above the resistors
+    y = max(hysteresis.device.top + 0.7, block_y + 14.675 + 2.5)
+    for pattern in HYSTERESIS_UNITS:
+        top = rail(cell, y, ROWS_X + 36.0)
+        units = [("ihyst", "ihyst" if unit == "h" else "tail_hysteresis") for unit in pattern]
+        row = mirror_row(cell, top + 0.5, 1.0, 4.0, units, top, tracks={"tail_hysteresis": 0.5})
+        lanes.take(row, "tail_hysteresis")
+        lanes.take(row, "ihyst")
+        y = row.device.top + 0.7
 
     # Lay the loads along the top
     load_y = y + 1.5

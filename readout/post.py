@@ -11,6 +11,9 @@ from .waveform import MeasurementError, figure, read_figures, read_wrdata
 
 HIT = 200e-9
 STARTUP_LIMIT = 1000e-6
+
+# The output follows the rising supply for the first microseconds, so rises are counted from here
+STARTUP_READY = 10e-6
 SETTLE_BAND_FC = 0.5
 
 # Restorer output stage: linear while hold stays this close to vref
@@ -106,7 +109,8 @@ def startup(place):
     for fault in pulses.faults:
         print(f"note: {fault}", file=sys.stderr)
     # Count the output's rises while the baseline settles; more than one is chatter
-    rises, _ = crossings(time[~hit_window], output[~hit_window], supply() / 2)
+    settling = (time > STARTUP_READY) & ~hit_window
+    rises, _ = crossings(time[settling], output[settling], supply() / 2)
     report("settle_us", settle * 1e6)
     report("pulses", pulses.figure)
     report("rises_before_hit", len(rises))

@@ -81,7 +81,7 @@ def test_startup_settles(place, capsys):
 
 
 def test_startup_counts_chatter_before_the_hit(place, capsys):
-    startup_case(place, 100e-6, early=[(10e-6, 200e-6), (300e-6, 310e-6), (400e-6, 420e-6)])
+    startup_case(place, 100e-6, early=[(0.5e-6, 0.8e-6), (20e-6, 200e-6), (300e-6, 310e-6), (400e-6, 420e-6)])
     post.startup(place)
     out = capsys.readouterr().out
     assert "rises_before_hit = 3" in out

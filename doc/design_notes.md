@@ -44,6 +44,22 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **The trim range sat off centre.** A 5 fC pulse has a short top, so the discriminator needs several millivolts of overdrive within it, and mid-code tripped 1.1 to 1.8 fC above 5 fC (trim bench, no mismatch, 27 C). With mismatch, 3σ of the offset before trim reached 1.12 of the range at tt on eight samples. An 11-unit fixed current into the DAC's outn side lowers the threshold by 4.3 mV, and the 3σ share is now 0.62.
 
+**A high-gain first stage was too slow for a short pulse.** The plan for the cross-coupled pair put PMOS loads, cascodes and 100 kΩ common-mode sense resistors on the first stage, for a gain near 30 and a latch with a loop gain near 3. At idle the 16 mV threshold saturated it (0.34 V between the loads at tt), so the 20 fC pulse tripped 14 to 18 ns late and the output outlasted the input by 30 to 54 ns at 150 fC (discriminator block bench, tt and both process corners). The first stage keeps the first cut's 10 kΩ loads, whose gain of about 2.5 never saturates it.
+
+**A latching pair moved the trimmed threshold with temperature.** A latch's half-width follows its loop gain, which falls as 1/T, and the input pair's gm. With loop gains of 1.5 to 3 the static rising trip moved by −0.74 to −0.92 mV between 27 C and 85 C at ff (discriminator block bench, PMOS loads), and on the 10 kΩ loads the hysteresis ran from 8.7 mV at ss_cold to nothing at ff_hot, with the rising trip moving by up to 1.5 mV. The pair now runs at a loop gain near a third and does not latch.
+
+**A tail switched on by the output chattered.** Switching the pair's tail on only while the output is high kept the rising trip clean (it moved by 0.04 mV), but the 14 µA tail stepped the loads' common mode by 0.14 V each time it switched. On a slowly decaying baseline the output then toggled hundreds of times in 35 of 100 mismatch samples (discriminator alone, ff, 1.14 V, 85 C, bcs), and the start-up rows failed at every corner and crossing. Gmin and source stepping also failed at ss_cold in six of eight trim samples. Nodesets on the output only moved the failures to other samples.
+
+**A pair near latching made the drift worse.** At a loop gain near 0.8 (7 µA tail) the pair multiplies the first stage's gain by about five, but that factor follows T, and the nominal drift after trim at ff_hot was −0.39 fC (trim bench, no mismatch). At a third (3 µA) it is −0.06 fC.
+
+**The trimmed threshold drifted because the overdrive scales with the pulse.** A 5 fC pulse has a short top, so it trips the discriminator only with an overdrive of about a fifth of its height (with the search drive at 5 kΩ). The trim cancelled that as a fixed voltage, but the channel's gain at ff falls by 11% from 27 C to 85 C, so at 85 C the cancellation was 11% too large (−0.10 fC on average). Splitting the nominal drift at ff_hot between the discriminator and the recorded pulse gave +0.20 fC from the discriminator's own speed and −0.29 fC from the pulse. A resistor between the trim nodes now scales the threshold by 1 − κ with κ = 0.32, so the cancellation follows the gain. On 16 mismatch samples at ff_hot the drift is −0.07 fC with a σ of 0.09 fC (trim bench, seeds 1 to 16), against −0.10 and 0.12 fC for the first cut on 40 samples.
+
+**Stage two slewed from its rail.** At idle the first stage holds the second stage at its upper rail, and near the threshold only a few millivolts move it back, so the 14 ns pulse needed 2.2 mV of overdrive. At 80 µA with a 16 µm by 1 µm pair the overdrive is 1.25 mV and its change from 27 C to 85 C fell from +0.31 to +0.12 mV (discriminator alone, ff). More current or a resistive clamp on the stage two output made it no better.
+
+**The search drive was too stiff.** The trim search drove the discriminator through 5 kΩ, but the differential amplifier's output resistance is 16.9 to 18.4 kΩ (review run of the changed plan). The search and the trip bench now drive through 18 kΩ, which raised the overdrive that the threshold scaling takes up from a fifth to a third of the pulse's height.
+
+**The split trim resistors simulate high.** The layout draws each rppd as series segments with dummies at the ends, and each extra pair of heads adds about 35 Ω in the extracted netlist. The trim resistors read 1.4% high after extraction, which scales the DAC step by the same amount.
+
 ## Channel
 
 **Output buffer wired backwards.** The first hit runs showed the buffered output at 0.67 V with its input low. The kit's sg13g2_buf_1 takes its output first (X A VDD VSS), and the test board had them the other way round.
@@ -55,3 +71,13 @@ Each entry is a design failure met while building the channel: what failed, its 
 **A long pulse read as a runt.** At code 0 the threshold is lowest and the hysteresis holds the output high far into the pulse's tail, so at ss_cold the output was still falling, at half the supply, when the 55 ns step ended. The pulse counter calls a fall that misses the low rail a runt, the retry gave the same, and the sample failed (trim bench, ss_cold, seed 7). The tester now reads an output that reached the high rail and is not back low at the end as firing, and keeps runts for crossings that never reached 90% of vdd.
 
 **Long pwl lists were cut short.** The search first loaded each step's drive with `alter` of a pwl list. ngspice cut lists of more than about 2000 characters without an error, which gave a pulse a third of its height, and a shorter list still failed now and then with a parse error. The tester's check of the charge read back caught both. The search instance is now written with the recorded pulse in its netlist and reloaded for each condition, and a step changes only a gain. A check of the operating point at a fixed state shows that each reload draws the same mismatch.
+
+## Layout
+
+**A PCell placed at integer coordinates came out rotated.** In klayout.db, `DTrans(int, int)` is a rotation and mirror code, not a position. Every placement now passes a `DVector`.
+
+**Substrate taps 0.3 µm apart broke pSD.b.** Ring sides and rails made of ptap1 leave 0.24 µm pSD gaps where they stop short of each other. The gaps are covered with drawn pSD, and overlapping ptap1 cells (which break CntB.b) were replaced by one longer tap.
+
+**A gate line stopped short of its last finger.** The shared gate line of two DAC bias devices ended 0.11 µm before the last drain strip, so one finger floated and LVS counted 10 devices against 9. The line now runs over the strip.
+
+**The IHP PCells load outside KLayout's own path.** The script adds the kit's `python/` and `pycell4klayout-api/source/python` folders to sys.path before it imports the library `SG13_dev`, whose MOS cells are `nmos` and `pmos`.
