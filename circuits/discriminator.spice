@@ -21,7 +21,7 @@ xthn sum_a trimn tail_threshold vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.0
 * Trim resistors
 * The DAC moves the threshold by I*R in these resistors, so the trim step follows the
 * resistor and never the pairs' gm.
-xrthp thp trimp vss rppd w=2u l=27.6u b=0 $ about 3.7 kOhm; with xrscale sets the LSB at the first cut's 0.74 mV
+xrthp thp trimp vss rppd w=2u l=27.6u b=0 $ about 3.6 kOhm; with xrscale sets the LSB at the first cut's 0.74 mV
 xrthn thn trimn vss rppd w=2u l=27.6u b=0 $ as xrthp
 
 * Scale the threshold
@@ -30,7 +30,7 @@ xrthn thn trimn vss rppd w=2u l=27.6u b=0 $ as xrthp
 * the bench's threshold whatever the channel's gain. A fixed offset in its place held the
 * overdrive in millivolts, and the gain's 11% fall from 27 C to 85 C moved the trimmed
 * threshold by -0.1 fC.
-xrscale trimp trimn vss rppd w=1u l=58.7u b=0 $ 15.6 kOhm: 2*R/(2*R + Rscale) = 0.32
+xrscale trimp trimn vss rppd w=1u l=58.7u b=0 $ about 15.2 kOhm: 2*R/(2*R + Rscale) = 0.32
 
 * Resistive loads
 xloada vdd sum_a vss rppd w=2u l=77u b=0 $ 10 kOhm: 0.4 V drop at 40 uA, wide for matching

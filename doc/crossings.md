@@ -34,6 +34,7 @@ which calls `python3 -m readout.crossings`. For each bench and crossing it runs 
 |---|---|---|---|---|
 | A | 2a7ab14 | 2026-12-22 | `python3 -m readout.crossings` | 23 of 24 runs gave their figures. Startup at ff_low_hot_bcs failed (sample 1). |
 | B | 608f14d | 2026-12-23 | `python3 -m readout.crossings` | 20 of 24 runs gave their figures. Startup failed at every crossing (2, 4, 4 and 2 of 5 samples). |
+| C | 69b41cc, 35afc85 | 2026-12-23 | `python3 -m readout.crossings --bench discriminator_trip` at 69b41cc, `--bench startup` at 35afc85 | 8 of 8 runs gave their figures. Every startup sample settles and gives one pulse, with no chatter. |
 
 Both runs were made in a clean export of the commit with the work tree's `crossings/channel.toml` and `readout/crossings.py`, because the work tree held uncommitted edits of other blocks at the time. Run A has the first discriminator, whose hysteresis is steered from the output. Run B has the discriminator with the cross-coupled hysteresis pair on the input stage's loads and the trim DAC with its centring units split. The preamplifier, shaper, restorer and balance benches printed the same figures in both runs.
 
@@ -48,12 +49,16 @@ Both runs were made in a clean export of the commit with the work tree's `crossi
 | Discriminator and trim DAC, run B | no | one pulse for each shaped pulse and two ramp edges, but the hysteresis falls to 0.44 to 0.92 mV at the three hot crossings (3.28 mV at ss_cold_bcs), and at ss_cold_bcs the code sweep is not monotonic between codes 24 and 26 (dnl −2.47 to 1.59 LSB). Whether the DAC or the DC sweep of the new latch causes this was not examined. |
 | Whole channel start-up, run A | no | ff_low_hot_bcs sample 1 stops at 575 µs (below). Every other sample settles within 932.5 µs and gives one pulse. |
 | Whole channel start-up, run B | no | 12 of 20 samples fail (below). |
+| Discriminator and trim DAC, run C | yes | one pulse for each shaped pulse, two ramp edges, monotonic code sweep (DNL within ±0.06 LSB). The cross-coupled pair runs below latching, so the hysteresis is 0.02 to 0.06 mV. |
+| Whole channel start-up, run C | yes | all 20 samples settle in 326 to 934 µs, give one pulse for the 20 fC hit, and their output does not rise while the baseline settles. |
 
 ## Locked rows at the crossings
 
 Only the startup bench measures locked rows directly. In run A startup_settle and startup_hit are met at ss_cold_bcs, ff_low_hot_wcs and ss_low_hot_wcs (settle at most 932.5 µs, ff_low_hot_wcs sample 4, against 1000 µs), and at ff_low_hot_bcs they cannot be shown, because sample 1 stops. In run B neither row can be shown at any crossing. Note that the margin of startup_settle at ff_low_hot_wcs is 67 µs, against 213 µs at ff_hot (787 µs at most).
 
 The block figures bear on some rows without measuring them. The shaper's peaking time and width lie well inside peaking_time (8 to 20 ns) and pulse_width (80 ns), and the discriminator gives one clean pulse at 20 and 150 fC in both runs. The rows of the whole-channel benches (hit, pulse, noise, rate, preamp_loop, blr_loop and trim) were not run at the crossings, so function_corners, enc, peaking_time, pulse_width, baseline_shift, rate_pulses, the phase margins, trimmed_offset and trim_range are not shown there.
+
+Run C was made on the final discriminator (326ac6d and later, schematics) in the work tree, with no other edits pending in the circuits. In it startup_settle, startup_hit and the project's startup_clean row are met at every crossing. The settle time at ff_low_hot_wcs reaches 933.7 µs (sample 4), 66 µs from the 1 ms limit, which is the smallest margin of the start-up rows anywhere.
 
 ## Start-up failures
 
@@ -90,7 +95,9 @@ In run B the discriminator with the cross-coupled pair fails more often. In eigh
 | B | ff_low_hot_wcs | 2, 3, 4 | closed-loop operating point failed (sample 2 also stopped at 517.1 µs) |
 | B | ss_low_hot_wcs | 2, 4 | time step too small at 416.8 and 514.3 µs |
 
-Note that the startup bench counts pulses only after 1 ms, so output toggling during the settle is not caught by startup_hit. Sample 3 at ss_low_hot_wcs in run B toggled 339 times and still gave its figures.
+Note that the startup bench counted pulses only after 1 ms, so output toggling during the settle was not caught by startup_hit. Sample 3 at ss_low_hot_wcs in run B toggled 339 times and still gave its figures. The bench now also prints rises_before_hit, the output's rises between 10 µs and 1 ms, which the project's row startup_clean holds to one at the sign-off corners.
+
+In run C none of the 20 samples fails. The final discriminator's cross-coupled pair multiplies the first stage's gain near the trip, so the output snaps as soon as the baseline reaches it. The same pass through the trip was also run on the discriminator alone, on a baseline decaying from 125 mV with a 110 µs time constant at ff, 1.14 V, 85 C, bcs: 0 of 100 mismatch samples stopped or toggled more than once, against 3 of 100 with an odd edge count for the first cut.
 
 ## Figures
 
@@ -282,3 +289,60 @@ Every figure that a run printed is given below, rounded to four significant digi
 | settle_us | 329.1 to 433.4 | 815.2 | 932.7 | 568.1 to 763.6 |
 | threshold_mv | 13.96 to 14.61 | 10.8 to 11.54 | 12.55 to 13.71 | 13.65 to 14.79 |
 
+### Discriminator and trim DAC (discriminator_trip, run C)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| dac_current_ua | 13.84 | 13.89 | 13.89 | 13.85 |
+| dac_idle | -1.384e-05 | -1.389e-05 | -1.389e-05 | -1.385e-05 |
+| delay_150fc_ns | 3.497 | 3.566 | 3.554 | 3.852 |
+| delay_20fc_ns | 4.136 | 4.264 | 4.271 | 4.639 |
+| disc_current_ua | 172.7 | 187.7 | 185.3 | 175.6 |
+| disc_idle | -0.0001727 | -0.0001877 | -0.0001853 | -0.0001756 |
+| dnl_max_lsb | 0.04329 | 0.02118 | 0.02132 | 0.02729 |
+| dnl_min_lsb | -0.03126 | -0.05176 | -0.03876 | -0.03314 |
+| excess_150fc_ns | 5.459 | 5.819 | 6.637 | 6.218 |
+| excess_20fc_ns | 5.645 | 5.754 | 6.439 | 6.007 |
+| hysteresis_mv | 0.05997 | 0.05997 | 0.03997 | 0.01997 |
+| in_down | 1.219e-07 to 1.344e-07 | 1.219e-07 to 1.344e-07 | 1.219e-07 to 1.344e-07 | 1.219e-07 to 1.344e-07 |
+| in_up | 9.528e-08 to 9.699e-08 | 9.528e-08 to 9.699e-08 | 9.528e-08 to 9.699e-08 | 9.528e-08 to 9.699e-08 |
+| lsb_mv | 0.671 | 0.6855 | 0.8323 | 0.8274 |
+| monotonic | 1 | 1 | 1 | 1 |
+| offset_mv | -4.399 | -4.299 | -4.174 | -4.074 |
+| out_down | 1.317e-07 to 1.433e-07 | 1.32e-07 to 1.438e-07 | 1.326e-07 to 1.446e-07 | 1.326e-07 to 1.444e-07 |
+| out_up | 9.877e-08 to 1.011e-07 | 9.884e-08 to 1.012e-07 | 9.883e-08 to 1.013e-07 | 9.913e-08 to 1.016e-07 |
+| over_threshold_150fc_ns | 39.1 | 39.1 | 39.1 | 39.1 |
+| over_threshold_20fc_ns | 24.95 | 24.95 | 24.95 | 24.95 |
+| pulses_150fc | 1 | 1 | 1 | 1 |
+| pulses_20fc | 1 | 1 | 1 | 1 |
+| ramp_down | 0.01165 | 0.01173 | 0.01193 | 0.01205 |
+| ramp_edges | 2 | 2 | 2 | 2 |
+| ramp_trip_fall_mv | 11.65 | 11.73 | 11.93 | 12.05 |
+| ramp_trip_rise_mv | 12.18 | 12.3 | 12.48 | 12.61 |
+| ramp_up | 0.01218 | 0.0123 | 0.01248 | 0.01261 |
+| range_down_mv | 10.37 | 10.62 | 12.9 | 12.8 |
+| range_up_mv | 10.43 | 10.62 | 12.9 | 12.85 |
+| static_down | 0.01189 | 0.01199 | 0.01219 | 0.01231 |
+| static_up | 0.01195 | 0.01205 | 0.01223 | 0.01233 |
+| sweep_up | 0.001226 to 0.02203 | 0.001076 to 0.02233 | -0.001074 to 0.02473 | -0.0008737 to 0.02478 |
+| trip_fall_mv | 11.89 | 11.99 | 12.19 | 12.31 |
+| trip_rise_code0_mv | 1.226 | 1.076 | -1.074 | -0.8737 |
+| trip_rise_code15_mv | 11.28 | 11.38 | 11.43 | 11.53 |
+| trip_rise_code16_mv | 11.93 | 12.03 | 12.23 | 12.33 |
+| trip_rise_code31_mv | 22.03 | 22.33 | 24.73 | 24.78 |
+| trip_rise_mv | 11.95 | 12.05 | 12.23 | 12.33 |
+
+### Whole channel start-up (startup, run C)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| calibration_base | -0.002357 to 0.001717 | -0.002389 to 0.001665 | -0.002369 to 0.001658 | -0.002311 to 0.001865 |
+| calibration_top | 0.1392 to 0.1512 | 0.1098 to 0.1189 | 0.1263 to 0.1397 | 0.1378 to 0.1531 |
+| final_baseline_mv | -2.357 to 1.717 | -2.389 to 1.665 | -2.369 to 1.658 | -2.311 to 1.865 |
+| final_hold_v | 0.7563 to 0.9238 | 0.5472 to 0.6866 | 0.5308 to 0.7011 | 0.6946 to 0.8474 |
+| final_vref_v | 0.8193 to 0.8241 | 0.5828 to 0.5876 | 0.5827 to 0.5875 | 0.7402 to 0.7451 |
+| gain_mv_per_fc | 2.83 to 3 | 2.244 to 2.375 | 2.573 to 2.809 | 2.802 to 3.036 |
+| pulses | 1 | 1 | 1 | 1 |
+| rises_before_hit | 0 | 0 | 0 | 0 |
+| settle_us | 326.2 to 460.4 | 682.6 to 808.7 | 756.6 to 933.7 | 565.4 to 796.5 |
+| threshold_mv | 14.15 to 15 | 11.22 to 11.88 | 12.87 to 14.05 | 14.01 to 15.18 |
