@@ -4,9 +4,10 @@ One readout channel for a multiwire proportional chamber on IHP SG13G2 at 1.2 V.
 common-gate preamplifier takes the anode-wire current at low impedance, a second one on a dummy
 input gives the reference side, and a pseudo-differential shaper and differential amplifier form
 the pulse. A non-linear baseline restorer integrates small drifts away while its first stage clips
-on real pulses, so they stay unipolar. A discriminator with hysteresis gives a CMOS pulse, and a
-5-bit current-steering DAC trims its offset once in production. The channel is designed for
-5000 e rms at 56 pF of detector capacitance.
+on real pulses. The pulse is bipolar: after 150 fC it undershoots by about a third of its peak, and a
+20 fC hit 80 ns after a 150 fC hit still gives its own pulse. A discriminator with input,
+threshold and cross-coupled pairs gives a CMOS pulse, and a 5-bit current-steering DAC trims its
+offset once in production. The channel is designed for 5000 e rms at 56 pF of detector capacitance.
 
 ```
   in ──► preamp ──┐                        ┌──────────── blr ◄────────────┐
@@ -19,47 +20,78 @@ on real pulses, so they stay unipolar. A discriminator with hysteresis gives a C
 
 Every block is a hand-written SPICE subcircuit on sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim,
 one a file under `circuits/`. `circuits/channel.spice` wires them together and holds nothing else.
+The discriminator and the trim DAC are drawn by `layout/core.py`; the other four blocks are
+schematics with estimated wire loads.
 
 ## Results
 
-All figures are from the schematic (transistors with junction areas and estimated wire loads),
-made by `.ci/run` on a clean clone of commit fd5f540 on 2026-12-22, which ran the tests and
-`signoff run signoff/channel.toml` in 6 minutes 8 seconds on 8 cores. A range is over the detector
-capacitances or mismatch samples that the row names. The slow and fast columns are ss_cold (ss,
-1.14 V, −20 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs).
+All figures below come from `.ci/run` on a clean clone of commit 27fc9ca on 2026-12-23, with an
+empty HOME, which built the layouts, ran the 99 tests and `signoff run` on the three
+configurations in 21 minutes on 8 cores. The channel's benches simulate the discriminator and the
+DAC as extracted from their layouts (capacitance only) and the other blocks as schematics, so the
+Source column says "extraction" where a row depends on those two cells and "schematic" where it
+does not. signoff prints every channel row as "on the schematic", because the channel is a
+configuration of kind models; the netlists it simulated hold the extracted subcircuits. A range is
+over the detector capacitances or mismatch samples that the row names. The slow and fast columns
+are ss_cold (ss, 1.14 V, −20 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs).
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| function_typical, pulses for 20 fC at 56 pF | exactly 1 | 1 | | | hit |
-| function_corners, pulses for 20 fC at 0, 56, 100 pF | exactly 1 | 1 | 1 | 1 | hit |
-| enc, ENC at 56 pF | ≤ 5000 e | 3756 e | 3334 e | 4380 e | noise |
-| enc_stretch | ≤ 3500 e (stretch) | 3756 e, missed | 3334 e | 4380 e, missed | noise |
-| peaking_time, 50 fC at 56 pF | 8 to 20 ns | 14.5 ns | 15.4 ns | 13.6 ns | pulse |
-| pulse_width, 150 fC at 0, 56, 100 pF | ≤ 80 ns | 26.5 to 26.9 ns | 29.2 to 29.9 ns | 24.9 to 25.6 ns | pulse |
-| power, references included | ≤ 3 mW at tt | 2.62 mW | | | power |
-| baseline_shift, twenty 50 fC at 5 MHz | ≤ 0.5 fC | 0.024 to 0.051 fC | 0.027 to 0.062 fC | 0.069 to 0.105 fC | rate |
-| rate_pulses | exactly 20 | 20 | 20 | 20 | rate |
-| preamp_phase_margin at 100 pF | ≥ 55° | 65.6° | 71.0° | 70.9° | preamp_loop |
-| preamp_stability at 0 and 56 pF | ≥ 45° | 61.6° to 104.0° | 65.7° to 104.6° | 66.3° to 106.0° | preamp_loop |
-| blr_phase_margin, differential mode | ≥ 60° | 88.2° | 88.1° | 88.5° | blr_loop |
-| startup_settle, 5 samples | ≤ 1000 µs | 505 to 642 µs | 349 to 542 µs | 666 to 787 µs | startup |
-| startup_hit, 5 samples | exactly 1 | 1 | 1 | 1 | startup |
-| trimmed_offset, 40 samples | ≤ 0.5 fC | 0.15 fC | 0.29 fC | 0.45 fC | trim |
-| trim_range, 3σ share of the range, 40 samples | −1 to 1 | −0.76 to 0.67 | −0.74 to 0.56 | −0.79 to 0.79 | trim |
-| untrimmed_offset, σ, 40 samples | reported | 1.09 fC | 0.98 fC | 1.24 fC | trim |
-| model_agreement | ≤ 10% | not built | | | model |
-| dummy_balance, signal less dummy output current (the project's row) | −1 to 1 µA | −0.43 µA | −0.32 µA | −0.72 µA | preamp_balance |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|---|
+| function_typical, pulses for 20 fC at 56 pF | exactly 1 | 1 | | | hit | extraction |
+| function_corners, pulses for 20 fC at 0, 56, 100 pF | exactly 1 | 1 | 1 | 1 | hit | extraction |
+| enc, ENC at 56 pF | ≤ 5000 e | 3772 e | 3349 e | 4392 e | noise | extraction |
+| enc_stretch | ≤ 3500 e (stretch) | 3772 e, missed | 3349 e | 4392 e, missed | noise | extraction |
+| peaking_time, 50 fC at 56 pF | 8 to 20 ns | 14.2 ns | 15.3 ns | 13.3 ns | pulse | extraction |
+| pulse_width, 150 fC at 0, 56, 100 pF | ≤ 80 ns | 26.5 to 26.8 ns | 29.1 to 29.8 ns | 24.8 to 25.5 ns | pulse | extraction |
+| power, references included | ≤ 3 mW at tt | 2.66 mW | | | power | extraction |
+| baseline_shift, twenty 50 fC at 5 MHz | ≤ 0.5 fC | 0.026 to 0.053 fC | 0.029 to 0.062 fC | 0.071 to 0.107 fC | rate | extraction |
+| rate_pulses | exactly 20 | 20 | 20 | 20 | rate | extraction |
+| preamp_phase_margin at 100 pF | ≥ 55° | 65.6° | 71.0° | 70.9° | preamp_loop | schematic |
+| preamp_stability at 0 and 56 pF | ≥ 45° | 61.6° to 104.0° | 65.7° to 104.6° | 66.3° to 106.0° | preamp_loop | schematic |
+| blr_phase_margin, differential mode | ≥ 60° | 88.2° | 88.1° | 88.5° | blr_loop | schematic |
+| startup_settle, 5 samples | ≤ 1000 µs | 507 to 643 µs | 350 to 544 µs | 666 to 789 µs | startup | extraction |
+| startup_hit, 5 samples | exactly 1 | 1 | 1 | 1 | startup | extraction |
+| trimmed_offset, 40 samples | ≤ 0.5 fC | 0.19 fC | 0.34 fC | 0.39 fC | trim | extraction |
+| trim_range, 3σ share of the range, 40 samples | −1 to 1 | −0.72 to 0.72 | −0.71 to 0.62 | −0.75 to 0.83 | trim | extraction |
+| untrimmed_offset, σ, 40 samples | reported | 1.20 fC | 1.09 fC | 1.38 fC | trim | extraction |
+| model_agreement | ≤ 10% | not built | | | model | |
+| dummy_balance, signal less dummy output current (project row) | −1 to 1 µA | −0.43 µA | −0.32 µA | −0.72 µA | preamp_balance | schematic |
+| double_pulse, 20 fC 80 ns after 150 fC at 0, 56, 100 pF (project row) | exactly 2 | 2 | 2 | 2 | double_pulse | extraction |
+| startup_clean, output rises while the baseline settles, 5 samples (project row) | ≤ 1 | 0 | 0 | 0 | startup | extraction |
 
 An empty cell is a corner that the row does not name. The trimmed offset is the threshold's
-distance from 5 fC at the corner, with the code found once at 27 C and 1.2 V. Rows still open are
-in `signoff/pending`, which CI prints.
+distance from 5 fC at the corner, with the code found once at 27 C and 1.2 V. The planted circuit
+fault (a decimal slip in the preamplifier's sink degeneration, `tests/faults/`) fails enc, and the
+planted layout fault (every DAC switch wired to the other output) fails lvs; both were caught in
+that run. Rows still open are in `signoff/pending`, which CI prints.
+
+The drawn cells are signed off on their own, with their extracted netlists, in the same run:
+
+| Cell | Size | Area | Wiring | Row | tt | ss_cold | ff_hot | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| discriminator | 59.46 × 93.94 µm | 5585 µm² | 374 fF | trip pulses (delay, width) | 1 (9.9 ns, 44.2 ns) | 1 (10.0 ns, 44.6 ns) | 1 (9.9 ns, 44.0 ns) | SIGNOFF PASS |
+| trimdac | 48.76 × 77.46 µm | 3777 µm² | 360 fF | smallest step, 40 samples | 0.88 LSB | 0.86 LSB | 0.89 LSB | SIGNOFF PASS |
+
+The DAC's mean step is 292 to 297 nA, 0.29 fC at the threshold. The pulse bench also prints the
+undershoot after 150 fC: 34 to 39% of the peak at every corner and detector capacitance. The
+block benches were also run at four crossings of the supply, temperature and passive ranges that
+no sign-off corner covers; `doc/crossings.md` gives every figure and the run that made it.
+
+![Discriminator layout](doc/discriminator_layout.png) ![Trim DAC layout](doc/trimdac_layout.png)
+
+The pictures are written from the GDS by `layout/picture.py` (`make pictures`).
 
 ## Getting started
 
 You need ngspice 45 with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
-numpy, scipy and pytest (`requirements.txt`), and the sign-off command `signoff`. The project
-cannot sign off without `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+numpy, scipy and pytest (`requirements.txt`), KLayout's Python module in `$PYTHON_EXE`, Magic,
+Netgen, and the sign-off command `signoff`. The project cannot sign off without `signoff`. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list.
+
+Draw the discriminator and the trim DAC into `build/gds/` before any bench that uses them:
+
+    make layout
 
 Run the main job, one 20 fC hit at the typical corner:
 
@@ -69,9 +101,11 @@ Run the tests of the measurements and the tester procedure:
 
     python3 -m pytest
 
-`make bench BENCH=pulse CORNER=ss_cold` runs any one bench at one corner, and `make signoff` runs
-the whole sign-off. `.ci/run` installs what it needs, runs the tests and then `signoff run` on each
-configuration in `signoff/`.
+`make bench BENCH=pulse CORNER=ss_cold` runs any one bench at one corner, `make crossings` runs the
+block benches at the range crossings, and `make signoff` runs the whole sign-off. `.ci/run` installs
+what it needs, draws the layouts, runs the tests and then `signoff run` on each configuration in
+`signoff/`: `channel.toml` (the whole channel, kind models), `discriminator.toml` and
+`trimdac.toml` (the drawn cells alone, kind analog).
 
 ## Pins
 
@@ -105,13 +139,30 @@ from the vdd source, so the power figure counts them.
 The tester procedure is `readout/tester.py`, and `readout/trim_bench.py` runs it on transistors as
 the `trim` bench. For each mismatch sample it records the channel's 50 fC pulse at the discriminator
 input, with its baseline, at 27 C and 1.2 V and at the corner. A second discriminator and DAC of the
-same sample, driven by that pulse scaled to the test charge, is then searched: codes 0 and 31 must
-bracket the 5 fC threshold, the range ends are measured at 12 fC, and a binary search finds the
-code. The code is held and the threshold is measured again at the corner's temperature and supply.
-In the CI run above, with eight samples at once, the printed `cpu_s` was 15.6 to 26.0 s, and an
-earlier CI run of commit 1427c29 printed up to 35.2 s. Run alone, one sample (tt, seed 40) took
-16.2, 20.3 and 28.7 s in three runs on the same machine. A sample is meant to take under 30 s, so
-this stays open in `signoff/pending` as `trim_cpu`.
+same sample, driven through 18 kΩ (the differential amplifier's output resistance) by that pulse
+scaled to the test charge, is then searched: codes 0 and 31 must bracket the 5 fC threshold, the
+range ends are measured at 12 fC, and a binary search finds the code. The code is held and the
+threshold is measured again at the corner's temperature and supply.
+
+A 5 fC pulse trips the discriminator only with an overdrive of about a third of its height, and
+that overdrive scales with the channel's gain, which falls by 11% from 27 C to 85 C at ff. A
+resistor between the trim nodes therefore scales the threshold by 0.68, so the cancellation
+follows the gain instead of holding a fixed voltage (see the design notes).
+
+| Corner | Worst trimmed offset, 40 samples | Seed draw |
+|---|---|---|
+| tt | 0.19 fC | CI, default seeds |
+| ss_cold | 0.34 fC | CI, default seeds |
+| ff_hot | 0.39 fC | CI, default seeds |
+| tt | 0.19 fC | `signoff sim signoff/channel.toml trim --seed 2` on 27fc9ca |
+| ss_cold | 0.23 fC | same |
+| ff_hot | 0.35 fC | same |
+
+On the second draw the 3σ share of the range lies within ±0.69 and the untrimmed σ is 0.91 to
+1.14 fC.
+
+In the CI run the printed `cpu_s` of a sample was 42.6 to 91.9 s, with eight samples at once on
+the extracted netlists. That is above the plan's 15 to 35 s, and it is listed as `trim_cpu`.
 
 ## Layout
 
@@ -120,6 +171,8 @@ circuits/     one subcircuit a block, and the channel top
 benches/      sign-off decks; benches/blocks/ holds the block benches
 readout/      measurements, the tester procedure and the trim bench
 tests/        pytest tests; tests/cases/ holds inputs that the project wrote
-signoff/      sign-off configuration, locked limits and the pending list
-doc/          design review and design notes
+layout/       the layout script of the discriminator and the trim DAC, and its picture writer
+crossings/    the configuration of the range crossings, outside CI
+signoff/      sign-off configurations, locked limits and the pending list
+doc/          design review, design notes, crossings and layout pictures
 ```
