@@ -46,4 +46,3 @@ xchannel in in_ref out trim0 trim1 trim2 trim3 trim4 vth_p vth_n
 * Load the output
 xbuffer out_buffered out vdd 0 sg13g2_buf_1
 cwire out_buffered 0 50f
-

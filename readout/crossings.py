@@ -1,10 +1,11 @@
 """Block benches at the range crossings."""
 import argparse
-import re
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+from .waveform import FIGURE
 
 CONFIG = "crossings/channel.toml"
 CORNERS = ["ss_cold_bcs", "ff_low_hot_bcs", "ff_low_hot_wcs", "ss_low_hot_wcs"]
@@ -19,7 +20,6 @@ BENCHES = {
     "preamp_balance": [],
 }
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 
 def read_figures(folder):

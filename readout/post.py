@@ -38,12 +38,18 @@ def report(name, value, unit=""):
     print(f"{name} = {value:.6g}")
 
 
-def hit(place):
-    time, (output,) = read_wrdata(place / "hit_out.txt", 1)
+def counted(time, output):
+    """Count the output's pulses, note each fault and report the count."""
     pulses = count_pulses(time, output, supply())
     for fault in pulses.faults:
         print(f"note: {fault}", file=sys.stderr)
     report("pulses", pulses.figure)
+    return pulses
+
+
+def hit(place):
+    time, (output,) = read_wrdata(place / "hit_out.txt", 1)
+    counted(time, output)
 
 
 def pulse(place):
@@ -61,10 +67,7 @@ def pulse(place):
 
 def double_pulse(place):
     time, (output, difference) = read_wrdata(place / "double_pulse_out.txt", 2)
-    pulses = count_pulses(time, output, supply())
-    for fault in pulses.faults:
-        print(f"note: {fault}", file=sys.stderr)
-    report("pulses", pulses.figure)
+    pulses = counted(time, output)
     # Give the second pulse's delay after its hit beside the count
     if pulses.complete == 2 and not pulses.faults:
         spacing = figure(read_figures(place / "run.log"), "spacing_ns") * 1e-9
@@ -74,10 +77,7 @@ def double_pulse(place):
 def trip(place):
     time, (output,) = read_wrdata(place / "trip_out.txt", 1)
     start = figure(read_figures(place / "run.log"), "start_ns") * 1e-9
-    pulses = count_pulses(time, output, supply())
-    for fault in pulses.faults:
-        print(f"note: {fault}", file=sys.stderr)
-    report("pulses", pulses.figure)
+    pulses = counted(time, output)
     # Give the delay and width beside the count, so that mismatch and corners show
     if pulses.complete == 1 and not pulses.faults:
         report("delay_ns", (pulses.rises[0] - start) * 1e9)
@@ -86,10 +86,7 @@ def trip(place):
 
 def rate(place):
     time, (output,) = read_wrdata(place / "rate_out.txt", 1)
-    pulses = count_pulses(time, output, supply())
-    for fault in pulses.faults:
-        print(f"note: {fault}", file=sys.stderr)
-    report("pulses", pulses.figure)
+    counted(time, output)
 
 
 def startup(place):
@@ -105,14 +102,12 @@ def startup(place):
     time, (output, difference) = read_wrdata(place / "startup_out.txt", 2)
     settle = settle_time(time, difference * 1000, final, SETTLE_BAND_FC * gain, STARTUP_LIMIT)
     hit_window = time > STARTUP_LIMIT
-    pulses = count_pulses(time[hit_window], output[hit_window], supply())
-    for fault in pulses.faults:
-        print(f"note: {fault}", file=sys.stderr)
+    report("settle_us", settle * 1e6)
+    counted(time[hit_window], output[hit_window])
+
     # Count the output's rises while the baseline settles; more than one is chatter
     settling = (time > STARTUP_READY) & ~hit_window
     rises, _ = crossings(time[settling], output[settling], supply() / 2)
-    report("settle_us", settle * 1e6)
-    report("pulses", pulses.figure)
     report("rises_before_hit", len(rises))
 
 
