@@ -44,6 +44,8 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **The trim range sat off centre.** A 5 fC pulse has a short top, so the discriminator needs several millivolts of overdrive within it, and mid-code tripped 1.1 to 1.8 fC above 5 fC (trim bench, no mismatch, 27 C). With mismatch, 3σ of the offset before trim reached 1.12 of the range at tt on eight samples. An 11-unit fixed current into the DAC's outn side lowers the threshold by 4.3 mV, and the 3σ share is now 0.62.
 
+**Start-up stalled where the baseline crossed the trip.** At ff, 1.14 V, 85 C with bcs passives one start-up sample stopped at 575 µs on a time step too small, naming the shaper's bias pin (crossings, run A). The pin was steady; the first cut's discriminator alone stopped the same way in 13 of 1160 seeded runs on a slowly decaying input, because its second and third stages crossed their high-gain range over tens of microseconds and ngspice failed on the step where the output snapped. With the cross-coupled pair below latching the first stage's gain near the trip is higher, and the same deck runs through on 100 of 100 mismatch samples; every start-up sample at the crossings settles (crossings, run C).
+
 **A high-gain first stage was too slow for a short pulse.** The plan for the cross-coupled pair put PMOS loads, cascodes and 100 kΩ common-mode sense resistors on the first stage, for a gain near 30 and a latch with a loop gain near 3. At idle the 16 mV threshold saturated it (0.34 V between the loads at tt), so the 20 fC pulse tripped 14 to 18 ns late and the output outlasted the input by 30 to 54 ns at 150 fC (discriminator block bench, tt and both process corners). The first stage keeps the first cut's 10 kΩ loads, whose gain of about 2.5 never saturates it.
 
 **A latching pair moved the trimmed threshold with temperature.** A latch's half-width follows its loop gain, which falls as 1/T, and the input pair's gm. With loop gains of 1.5 to 3 the static rising trip moved by −0.74 to −0.92 mV between 27 C and 85 C at ff (discriminator block bench, PMOS loads), and on the 10 kΩ loads the hysteresis ran from 8.7 mV at ss_cold to nothing at ff_hot, with the rising trip moving by up to 1.5 mV. The pair now runs at a loop gain near a third and does not latch.
