@@ -4,9 +4,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/channel.toml
 CORNER ?= tt
 
-.PHONY: all test hit bench layout pictures crossings signoff clean
+.PHONY: all test hit bench model layout pictures crossings signoff clean
 
-all: layout test
+all: model layout test
 
 # Run the measurement and tester tests
 test:
@@ -19,6 +19,13 @@ hit:
 # Run any one bench, for example make bench BENCH=pulse CORNER=ss_cold
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Compile the channel model
+model: build/model/channel.osdi
+
+build/model/channel.osdi: model/channel.va
+	mkdir -p build/model
+	openvaf model/channel.va -o $@
 
 # Draw the discriminator and the trim DAC
 layout:
@@ -33,7 +40,7 @@ crossings:
 	$(PYTHON) -m readout.crossings
 
 # Run the whole sign-off
-signoff: layout
+signoff: model layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

@@ -11,9 +11,13 @@ class SpiceError(RuntimeError):
     """ngspice reported an error or gave no result."""
 
 
+class _Complex(ctypes.Structure):
+    _fields_ = [("real", ctypes.c_double), ("imag", ctypes.c_double)]
+
+
 class _VectorInfo(ctypes.Structure):
     _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
-                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.POINTER(_Complex)), ("length", ctypes.c_int)]
 
 
 _PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -94,6 +98,15 @@ class Session:
             raise SpiceError(f"no vector {name} in plot {self.plot()}")
         length = info.contents.length
         return np.ctypeslib.as_array(info.contents.real, shape=(length,)).copy()
+
+    def complex_vector(self, name):
+        """A complex vector of the current plot (an AC result), as an array."""
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or info.contents.length <= 0 or not info.contents.complex:
+            raise SpiceError(f"no complex vector {name} in plot {self.plot()}")
+        length = info.contents.length
+        pairs = np.ctypeslib.as_array(ctypes.cast(info.contents.complex, ctypes.POINTER(ctypes.c_double)), shape=(2 * length,))
+        return pairs[0::2] + 1j * pairs[1::2]
 
 
 def _is_error(line):
