@@ -16,6 +16,10 @@ idelta in 0 dc 0 ac 1 pulse(0 {qdelta/1n} 200n 0.1n 0.1n 0.9n 1)
 .control
 * Integrate the output noise
 noise v(xchannel.amplifiedp, xchannel.amplifiedn) idelta dec 20 100 1g 1
+
+* Keep the spectrum for the model's noise
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 print all > noise_devices.txt
 let output_noise_v = onoise_total

@@ -25,6 +25,8 @@ class Response:
 
 
 def _checked(frequency, response):
+    if frequency is None or response is None:
+        raise MeasurementError("a response is missing")
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
     if frequency.ndim != 1 or frequency.shape != response.shape or len(frequency) < 8:
@@ -36,6 +38,20 @@ def _checked(frequency, response):
     if np.any(np.abs(response) == 0):
         raise MeasurementError("a response is zero at some frequency")
     return frequency, response
+
+
+def _series(time, signal, what):
+    """A time record as arrays, refused unless both are finite, equally long and time rises."""
+    if time is None or signal is None:
+        raise MeasurementError(f"the {what} is missing")
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 3:
+        raise MeasurementError(f"the {what} is empty or its time and signal differ in length")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(signal)):
+        raise MeasurementError(f"the {what} holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"the time of the {what} does not rise")
+    return time, signal
 
 
 def fit_response(frequency, response, zeros, poles, band):
@@ -82,11 +98,18 @@ def input_impedance(frequency, v_in, cdet):
 
 def at_frequency(frequency, values, point):
     """A response read at one frequency, interpolated on a log scale."""
-    frequency = np.asarray(frequency, dtype=float)
+    if frequency is None or values is None:
+        raise MeasurementError("a response is missing")
+    frequency, values = np.asarray(frequency, dtype=float), np.asarray(values, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != values.shape or len(frequency) < 2:
+        raise MeasurementError("a response is empty or its frequencies and values differ in length")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(values)):
+        raise MeasurementError("a response holds a value that is not a number")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the frequencies of a response do not rise")
     if not frequency[0] <= point <= frequency[-1]:
         raise MeasurementError(f"{point:.3g} Hz lies outside the run's {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
     log = np.log(frequency)
-    values = np.asarray(values)
     return np.interp(np.log(point), log, values.real) + 1j * np.interp(np.log(point), log, values.imag)
 
 
@@ -96,10 +119,7 @@ def fit_decay(time, signal, step_time, settle=10e-6):
     Returns (tau, start, base, worst error in volts). The first stage's mirrors lag by a few
     microseconds at their tens of nanoamperes, so the fit starts settle after the step.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or len(time) < 20 or not np.all(np.isfinite(signal)):
-        raise MeasurementError("the restorer run is empty or holds a value that is not a number")
+    time, signal = _series(time, signal, "restorer run")
     before = (time > step_time - 10e-6) & (time < step_time)
     after = time > step_time + settle
     if before.sum() < 3 or after.sum() < 20:
@@ -141,8 +161,7 @@ def clip_level(time, signal, start, stop, tau, settle=10e-6):
     settle after it, once the first stage's mirrors have passed on all of their charge.
     Returns (v_clip, shift in volts).
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
+    time, signal = _series(time, signal, "burst run")
     before = (time > start - 10e-6) & (time < start)
     after = time > stop + settle
     if before.sum() < 3 or after.sum() < 20:
@@ -165,15 +184,15 @@ def clip_level(time, signal, start, stop, tau, settle=10e-6):
     if not 0 < target < linear:
         raise MeasurementError(f"the burst's shift {1000 * shift:.3f} mV does not show a clip: "
                                f"{1e9 * target:.3f} nV s against {1e9 * linear:.3f} nV s unclipped")
-    return float(brentq(lambda v_clip: area(v_clip) - target, 1e-4, 10.0)), float(shift)
+    low, high = 1e-4, 10.0
+    if not (area(low) - target) * (area(high) - target) < 0:
+        raise MeasurementError(f"no clip level between {1000 * low:g} mV and {high:g} V gives the burst's shift")
+    return float(brentq(lambda v_clip: area(v_clip) - target, low, high)), float(shift)
 
 
 def pulse_peak(time, signal, start):
     """Peak above the baseline of the 50 ns before start."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or not np.all(np.isfinite(signal)):
-        raise MeasurementError("the pulse run is empty or holds a value that is not a number")
+    time, signal = _series(time, signal, "pulse run")
     before = (time > start - 50e-9) & (time < start)
     after = time > start
     if before.sum() < 3 or after.sum() < 3:
@@ -188,15 +207,19 @@ def pulse_peak(time, signal, start):
 def tail_residual_pct(time, signal, start, first=200e-9, last=1e-6):
     """Largest deviation from the baseline between first and last after start, in % of the peak."""
     peak, base = pulse_peak(time, signal, start)
-    time = np.asarray(time, dtype=float)
+    time, signal = _series(time, signal, "pulse run")
     window = (time >= start + first) & (time <= start + last)
     if window.sum() < 3 or time[-1] < start + last:
         raise MeasurementError(f"the pulse run ends before {1e9 * (start + last):.0f} ns")
-    return float(100 * np.abs(np.asarray(signal)[window] - base).max() / peak)
+    return float(100 * np.abs(signal[window] - base).max() / peak)
 
 
 def peak_error_pct(model, transistors):
     """Model peak against the transistors', in % of the transistors'."""
-    if not transistors > 0 or not model > 0:
+    try:
+        model, transistors = float(model), float(transistors)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"peaks must be numbers: model {model!r}, transistors {transistors!r}") from None
+    if not (np.isfinite(model) and np.isfinite(transistors) and transistors > 0 and model > 0):
         raise MeasurementError(f"peaks must be positive: model {model!r}, transistors {transistors!r}")
     return 100 * abs(model - transistors) / transistors

@@ -83,3 +83,21 @@ Each entry is a design failure met while building the channel: what failed, its 
 **A gate line stopped short of its last finger.** The shared gate line of two DAC bias devices ended 0.11 µm before the last drain strip, so one finger floated and LVS counted 10 devices against 9. The line now runs over the strip.
 
 **The IHP PCells load outside KLayout's own path.** The script adds the kit's `python/` and `pycell4klayout-api/source/python` folders to sys.path before it imports the library `SG13_dev`, whose MOS cells are `nmos` and `pmos`.
+
+## Channel model
+
+**One input pole missed the preamplifier by half.** The first fit took the input as r_in times the pad capacitance and one more pole, and missed the measured current transfer by 52% near 200 MHz (model bench, tt). The regulated input is inductive above some 10 MHz, 22.2 + 0.2j Ω at 10 MHz and 28.9 + 15.6j Ω at 100 MHz at tt, so with 56 pF the input is a second-order section. The model takes r_in + s·l_in, with l_in read at 30 MHz (24 nH at tt), and the fit ends at 60 MHz, where the shaper has cut the signal by 20 dB. The worst error in the band is now 4.3 to 6.6%.
+
+**A step at the shaper's input left the restorer's range.** The first restorer run stepped the preamplifier's current by the 26 µA that should put 4 clip levels on the discriminator input. That moved the shaper's input by 0.4 V and asked for ten times the third stage's 2.5 µA, so the loop saturated at 384 mV (model bench, tt). The step now goes into the shaper's output, where the restorer returns its correction, at 0.25 µA.
+
+**A step inside the correction range cannot show the clip.** The whole 2.5 µA range gives at most about 90 mV on the discriminator input, under 1.5 clip levels. The clip level is now read from a 2 µs burst of 350 mV, as a chamber pulse is seen, through the baseline shift that it leaves: the integral of v_clip·tanh(A/v_clip) over the burst equals τ times the shift.
+
+**The first stage's mirrors lag.** At tens of nanoamperes the mirrors on the first stage's outputs pass on their charge over some 2 µs, so the baseline kept moving for 10 µs after the burst. Both restorer fits start 10 µs after the step or burst, which costs nothing at τ of 68 to 123 µs.
+
+**alterparam takes one parameter.** `alterparam imbalance=0 burst=9.5u` set only the first, and the burst run repeated the step. Each parameter now has its own command.
+
+**trrandom on a current source holds still.** In ngspice 45 an `i` source with trrandom keeps its first value for the whole run, so the parallel noise current of the S-curves gave 0.8 mV where 3.9 mV was due (scurves, tt, 120 µs run). The current now comes from a trrandom voltage through a transconductance, and the two sources give 3.86 and 5.74 mV against 3.90 and 5.86 mV from the model's noise response.
+
+**Held noise falls off above 100 MHz.** With the noise held for 2 ns the model's noise was 6.91 mV against the noise bench's 7.04 mV at tt. It is held for 1 ns, which gives 7.09 mV.
+
+**The fits took garbled records.** The tests of readout/model_fit.py found that NaN times, falling times, unequal lengths, a missing record and an unclipped burst went through or raised other errors than MeasurementError. Every fit and measurement now checks its record first.
