@@ -1,8 +1,9 @@
 // Readout channel model
 //
 // Continuous time only: OpenVAF compiles cross, timer, transition, idtmod and absdelay but
-// gives wrong results with them. Each state is an internal node whose voltage is in volts of
-// the shaper's differential output, so ngspice's voltage tolerance applies to every state.
+// gives wrong results with them. Each internal state holds a voltage of the order of the
+// shaper's output, so ngspice's voltage tolerance is small against it. The pad itself swings
+// only some 70 uV for 50 fC, so the model's decks tighten vntol.
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -41,10 +42,10 @@ module front_end(in, noise, shaped);
 
     analog begin
         // Take the detector current through r_in + s l_in, with the series noise
-        // The node drawn holds r_in times the current: X + (l_in/r_in) X' = noise - pad.
-        I(drawn) <+ V(drawn) - (V(noise) - V(in));
+        // The node drawn holds 1000 r_in times the current: X + (l_in/r_in) X' = 1000 (noise - pad).
+        I(drawn) <+ V(drawn) - 1000 * (V(noise) - V(in));
         I(drawn) <+ ddt(l_in / r_in * V(drawn));
-        signal_current = V(drawn) / r_in;
+        signal_current = V(drawn) / (1000 * r_in);
         I(in) <+ -signal_current;
 
         // Amplify and convert: P + tau_preamp P' = gain r_shaper i

@@ -15,9 +15,14 @@ MODEL = ROOT / "build/model/channel.osdi"
 
 
 def commit():
-    """The commit, marked dirty when the work tree differs from it."""
-    text = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout
-    return text.strip() or "unknown"
+    """The commit, marked dirty when the work tree differs from it outside doc/.
+
+    git describe alone ignores new files, so a script not yet committed would pass for clean.
+    """
+    text = subprocess.run(["git", "describe", "--always"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout
+    changed = [line[3:] for line in status.splitlines() if not line[3:].startswith("doc/")]
+    return (text or "unknown") + ("-dirty" if changed else "")
 
 
 def note(script):

@@ -209,7 +209,7 @@ class Corner:
 
 def model_deck(corner, body, title):
     lines = [title, f".include {corner.cards}", f".param cdet={DETECTOR:.6g}", f".options seed={corner.seed}",
-             "cdetector in 0 {cdet}", "nfront in noise shaped front", *body, ".options method=gear reltol=1e-4", ".end"]
+             "cdetector in 0 {cdet}", "nfront in noise shaped front", *body, ".options method=gear reltol=1e-4 vntol=1e-9", ".end"]
     return "\n".join(lines) + "\n"
 
 

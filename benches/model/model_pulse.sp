@@ -12,5 +12,6 @@ nfront in noise shaped front
 vthreshold threshold 0 {vt}
 ncomparator shaped threshold out comparator
 
-.options method=gear reltol=1e-4
+* Integrate tightly, since the model costs little and its peak reads 0.3% high at reltol=1e-4
+.options method=gear reltol=1e-6 vntol=1e-9
 .end
