@@ -100,4 +100,22 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **Held noise falls off above 100 MHz.** With the noise held for 2 ns the model's noise was 6.91 mV against the noise bench's 7.04 mV at tt. It is held for 1 ns, which gives 7.09 mV.
 
+**The model's peak read 0.3% high.** The pad swings some 70 µV for 50 fC, and the input state held the same few microvolts, against ngspice's 1 µV voltage tolerance; with reltol at 1e-4 the model's 50 fC peak read 149.35 mV against 148.92 mV converged (rate scan's side run, tt). The input state is scaled by 1000, the model's decks set vntol to 1 nV, and the model bench's pulse deck runs at reltol 1e-6, which costs under a second.
+
 **The fits took garbled records.** The tests of readout/model_fit.py found that NaN times, falling times, unequal lengths, a missing record and an unclipped burst went through or raised other errors than MeasurementError. Every fit and measurement now checks its record first.
+
+**A 1 ms scan ran out of memory.** The zero-charge scan kept every vector of a 1 ms run at 1 ns steps, and of the runs before it, and one process grew to 8.3 GB before the kernel stopped it (scurves, first run). Each scan run now saves only the comparators' outputs and the shaped signal, and frees the last run's plots and circuit first.
+
+**A long pwl source slows down with the square of its points.** ngspice searches a pwl list from its start at each evaluation, so 40 thousand points took 13 s and the 1.1 million of a 10 MHz train would not finish; `alter` on a pwl list keeps only about 100 values (rate scan, first tries). The rate scan's current is the sum of pwl voltage sources of 4000 points each in series, driving a current source.
+
+**Records named a commit that did not hold their script.** `git describe --dirty` ignores new files, so the first records called their tree clean while their script was not committed yet. The records' note now counts any change outside doc/.
+
+## Trim bench run time
+
+**The search steps cost the trim bench's time.** One sample at ff_hot took 51.6 s of CPU on a loaded machine: 42.5 s in its 34 search transients of 55 ns, 5.4 s in the two channel records and 2.4 s in loading decks. A search step of the extracted discriminator and DAC takes 287 time points and 1.2 to 1.5 s. The plan's 15 to 35 s a sample was set for schematic netlists. Three attempts, each on the same sample (ff_hot, seed 1, the trim bench as it is since 9a2c2fc) and measured by its printed `cpu_s`:
+
+- Drive tolerance four times looser (600 µV on the 50 fC record): 200 time points and 1.22 s a step, some 16% less, but the trimmed offset moved by 0.02 fC. Dropped, since the locked row's margin matters more than CI time.
+- Trapezoidal integration in the search instance: 272 points but 1.39 s a step, no gain. Dropped.
+- Range ends to 0.6 fC instead of 0.2 fC: 32 steps instead of 34, about 6% less. Dropped as too small to matter.
+
+The best figure stays the CI run's 42.6 to 91.9 s a sample with eight samples at once, and the whole CI run stays under 30 minutes.
