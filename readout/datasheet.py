@@ -20,8 +20,9 @@ END = "<!-- End of the generated table: {} -->"
 
 
 def corner_of(text):
+    """The corner that a condition or a run folder's name begins with."""
     for corner in CORNERS:
-        if text == corner or text.startswith(corner + " ") or text.startswith(corner + "_"):
+        if text == corner or text.startswith((corner + " ", corner + "_", corner + ",")):
             return corner
     raise MeasurementError(f"no corner in {text!r}")
 
@@ -119,6 +120,8 @@ def spread(values, typical="median"):
     at_tt = np.array([entry.value for entry in values if entry.corner == "tt"])
     if len(at_tt) == 0:
         raise MeasurementError("no value at tt")
+    if typical == "none":
+        return everything.min(), None, everything.max()
     middle = {"median": np.median, "max": np.max, "min": np.min}[typical](at_tt)
     return everything.min(), middle, everything.max()
 
@@ -136,9 +139,9 @@ def number(value, digits):
 
 
 def line(parameter, conditions, values, unit, limit, source, run, digits=2, typical="median", scale=1.0):
-    low, middle, high = (scale * item for item in spread(values, typical))
+    low, middle, high = (None if item is None else scale * item for item in spread(values, typical))
     low, high = min(low, high), max(low, high)
-    if np.isclose(low, high, rtol=1e-9, atol=0):
+    if np.isclose(low, high, rtol=1e-9, atol=0) and middle is not None:
         cells = ["", number(middle, digits), ""]
     else:
         cells = [number(low, digits), number(middle, digits), number(high, digits)]
@@ -218,13 +221,14 @@ def tables(sources):
 
     # Power, stability and start-up
     add(line("Supply power, bias references included", "idle", sources.values("channel", "power_corners"),
-             "mW", "at most 3", channel, run))
+             "mW", "at most 3 at tt", channel, run))
     add(line("Preamplifier loop phase margin", "100 pF", sources.values("channel", "preamp_phase_margin"),
-             "degree", "at least 55", channel, run, 1))
-    add(line("Preamplifier loop phase margin", "0 and 56 pF", sources.values("channel", "preamp_stability"),
-             "degree", "at least 45", channel, run, 1))
+             "degree", "at least 55", "schematic", run, 1))
+    for pf, where in ((0, "cdet=0.0"), (56, "cdet=5.6e-11")):
+        add(line("Preamplifier loop phase margin", f"{pf} pF", sources.values("channel", "preamp_stability", where),
+                 "degree", "at least 45", "schematic", run, 1))
     add(line("Restorer loop phase margin, differential mode", "56 pF", sources.values("channel", "blr_phase_margin"),
-             "degree", "at least 60", channel, run, 1))
+             "degree", "at least 60", "schematic", run, 1))
     add(line("Start-up, baseline within 0.5 fC of its final value", "5 mismatch samples",
              sources.values("channel", "startup_settle"), "µs", "at most 1000", channel, run, 0))
     add(line("Output pulses for 20 fC after start-up", "5 mismatch samples", sources.values("channel", "startup_hit"),
@@ -237,8 +241,8 @@ def tables(sources):
     # Offset and trim
     add(line("Threshold offset before trim, sigma", "40 mismatch samples", sources.values("channel", "untrimmed_offset"),
              "fC", "", channel, run))
-    add(line("Offset before trim, 3 sigma share of the trim range", "40 mismatch samples",
-             sources.values("channel", "trim_range"), "", "-1 to 1", channel, run))
+    add(line("Offset before trim, mean less and plus 3 sigma, share of the trim range", "40 mismatch samples",
+             sources.values("channel", "trim_range"), "", "-1 to 1", channel, run, typical="none"))
     add(line("Threshold offset after trim, worst sample", "40 mismatch samples",
              [Value(corner, max(entry.value for entry in sources.values("channel", "trimmed_offset", corner + " ")))
               for corner in CORNERS], "fC", "at most 0.5", channel, run))
@@ -256,7 +260,7 @@ def tables(sources):
 
     # Model
     add(line("Model against transistors, peak at 50 fC", "56 pF", sources.values("channel", "model_agreement"),
-             "%", "at most 10", "model and schematic", run))
+             "%", "at most 10", "model against schematic and extraction", run))
     add(line("Tail residual, 200 ns to 1 µs after 50 fC", "56 pF", sources.values("channel", "tail_residual"),
              "% of peak", "at most 0.1 (plan)", "model", run, 3))
 

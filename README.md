@@ -21,13 +21,17 @@ offset once in production. The channel is designed for 5000 e rms at 56 pF of de
 Every block is a hand-written SPICE subcircuit on sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim,
 one a file under `circuits/`. `circuits/channel.spice` wires them together and holds nothing else.
 The discriminator and the trim DAC are drawn by `layout/core.py`; the other four blocks are
-schematics with estimated wire loads.
+schematics with estimated wire loads. A Verilog-A model of the channel (`model/channel.va`) is
+fitted at each corner from block runs on transistors, and carries the threshold and rate scans.
+
+The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum, its
+source and its run, and the plots of the pulse, the noise, the scans and the trim.
 
 ## Results
 
-All figures below come from `.ci/run` on a clean clone of commit 27fc9ca on 2026-12-23, with an
-empty HOME, which built the layouts, ran the 99 tests and `signoff run` on the three
-configurations in 21 minutes on 8 cores. The channel's benches simulate the discriminator and the
+All figures below come from `.ci/run` on a clean clone of commit b6adb99 on 2026-12-23, with an
+empty HOME, which built the model and the layouts, ran the 441 tests and `signoff run` on the
+three configurations in 14 min 45 s on 8 cores. All three ended in SIGNOFF PASS. The channel's benches simulate the discriminator and the
 DAC as extracted from their layouts (capacitance only) and the other blocks as schematics, so the
 Source column says "extraction" where a row depends on those two cells and "schematic" where it
 does not. signoff prints every channel row as "on the schematic", because the channel is a
@@ -54,16 +58,20 @@ are ss_cold (ss, 1.14 V, −20 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, pa
 | trimmed_offset, 40 samples | ≤ 0.5 fC | 0.19 fC | 0.34 fC | 0.39 fC | trim | extraction |
 | trim_range, 3σ share of the range, 40 samples | −1 to 1 | −0.72 to 0.72 | −0.71 to 0.62 | −0.75 to 0.83 | trim | extraction |
 | untrimmed_offset, σ, 40 samples | reported | 1.20 fC | 1.09 fC | 1.38 fC | trim | extraction |
-| model_agreement | ≤ 10% | not built | | | model | |
+| model_agreement, model against transistors, 50 fC peak at 56 pF | ≤ 10% | 0.77% | 0.22% | 1.19% | model | model and extraction |
 | dummy_balance, signal less dummy output current (project row) | −1 to 1 µA | −0.43 µA | −0.32 µA | −0.72 µA | preamp_balance | schematic |
 | double_pulse, 20 fC 80 ns after 150 fC at 0, 56, 100 pF (project row) | exactly 2 | 2 | 2 | 2 | double_pulse | extraction |
 | startup_clean, output rises while the baseline settles, 5 samples (project row) | ≤ 1 | 0 | 0 | 0 | startup | extraction |
+| tail_residual, model's deviation 200 ns to 1 µs after 50 fC, share of the peak (project row) | ≤ 0.1% | 0.065% | 0.077% | 0.090% | model | model |
+| power_corners, power at every corner (project row, reported) | none | 2.66 mW | 2.30 mW | 3.01 mW | power | extraction |
 
 An empty cell is a corner that the row does not name. The trimmed offset is the threshold's
-distance from 5 fC at the corner, with the code found once at 27 C and 1.2 V. The planted circuit
-fault (a decimal slip in the preamplifier's sink degeneration, `tests/faults/`) fails enc, and the
-planted layout fault (every DAC switch wired to the other output) fails lvs; both were caught in
-that run. Rows still open are in `signoff/pending`, which CI prints.
+distance from 5 fC at the corner, with the code found once at 27 C and 1.2 V. Three faults are
+planted (`tests/faults/`), and all three were caught in that run: a decimal slip in the
+preamplifier's sink degeneration fails enc, the shaper's tail-cancelling capacitor drawn at twice
+its length moves the model's tail residual and fails tail_residual, and every DAC switch wired to
+the other output fails lvs. The specification bounds power at tt only; at ff_hot (1.26 V) the
+channel takes 3.01 mW. Items still open are in `signoff/pending`, which CI prints.
 
 The drawn cells are signed off on their own, with their extracted netlists, in the same run:
 
@@ -72,8 +80,8 @@ The drawn cells are signed off on their own, with their extracted netlists, in t
 | discriminator | 59.46 × 93.94 µm | 5585 µm² | 374 fF | trip pulses (delay, width) | 1 (9.9 ns, 44.2 ns) | 1 (10.0 ns, 44.6 ns) | 1 (9.9 ns, 44.0 ns) | SIGNOFF PASS |
 | trimdac | 48.76 × 77.46 µm | 3777 µm² | 360 fF | smallest step, 40 samples | 0.88 LSB | 0.86 LSB | 0.89 LSB | SIGNOFF PASS |
 
-The DAC's mean step is 292 to 297 nA, 0.29 fC at the threshold. The pulse bench also prints the
-undershoot after 150 fC: 34 to 39% of the peak at every corner and detector capacitance. The
+The DAC's mean step is 289 to 302 nA, 0.29 fC at the threshold. The pulse bench also prints the
+undershoot after 150 fC: 35.0 to 38.5% of the peak at every corner and detector capacitance. The
 block benches were also run at four crossings of the supply, temperature and passive ranges that
 no sign-off corner covers; `doc/crossings.md` gives every figure and the run that made it.
 
@@ -81,17 +89,42 @@ no sign-off corner covers; `doc/crossings.md` gives every figure and the run tha
 
 The pictures are written from the GDS by `layout/picture.py` (`make pictures`).
 
+## Model and records
+
+`make model` compiles `model/channel.va` with OpenVAF. The `model` bench (`readout/model_bench.py`)
+runs the chain's AC response, a small step and a clipping burst of the restorer on transistors at
+each corner, fits the model's gain, poles, zeros, loop time constant and clip level to them, and
+compares the model's 50 fC pulse at 56 pF with the transistor channel's. The fitted parameters
+stay in the run's own folder (`model.json`, `model.inc`).
+
+The records below are too long for CI. Each writes small CSV and PNG files under `doc/` whose
+first line or metadata names the script and the commit that made them (53b62ce for the ones in
+the datasheet).
+
+| Target | Record | Run time on this machine |
+|---|---|---|
+| `make scurves` | S-curves at 5, 10 and 20 fC and noise counts with no charge, on the model with the noise bench's rms at its input (D4 of the design review) | 14 min, 3 cores |
+| `make ratescan` | Poisson trains of 50 fC hits from 100 kHz to 10 MHz on the model: efficiency, baseline shift and spread | 7 min, 3 cores |
+| `make enccurve` | ENC against detector capacitance, 0 to 150 pF, noise bench | 10 min, 1 core |
+| `make plots TRIM=...` | shaped pulse at three corners, offset before and after trim, from a sign-off run | 1 min |
+| `make datasheet SIGNOFF_OUT=... RUN=...` | the datasheet's tables, from a whole sign-off run and the records | seconds |
+
+At the specified 5 fC threshold the channel counts noise: the threshold is 1.8 to 2.5 times the
+noise at the discriminator input, and the model counts 1.6 to 9.4 MHz of noise pulses with no
+charge, within a factor of 0.64 to 0.89 of the Rice estimate (datasheet, Noise and threshold).
+
 ## Getting started
 
-You need ngspice 45 with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
-numpy, scipy and pytest (`requirements.txt`), KLayout's Python module in `$PYTHON_EXE`, Magic,
-Netgen, and the sign-off command `signoff`. The project cannot sign off without `signoff`. Its
+You need ngspice 45 with its shared library, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3.11 with numpy, scipy, pytest and matplotlib (`requirements.txt`), KLayout's Python module
+in `$PYTHON_EXE`, Magic, Netgen, and the sign-off command `signoff`. The project cannot sign off without `signoff`. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
-Draw the discriminator and the trim DAC into `build/gds/` before any bench that uses them:
+Compile the model and draw the discriminator and the trim DAC into `build/` before any bench
+that uses them:
 
-    make layout
+    make model layout
 
 Run the main job, one 20 fC hit at the typical corner:
 
@@ -104,8 +137,8 @@ Run the tests of the measurements and the tester procedure:
 `make bench BENCH=pulse CORNER=ss_cold` runs any one bench at one corner, `make crossings` runs the
 block benches at the range crossings, and `make signoff` runs the whole sign-off. `.ci/run` installs
 what it needs, draws the layouts, runs the tests and then `signoff run` on each configuration in
-`signoff/`: `channel.toml` (the whole channel, kind models), `discriminator.toml` and
-`trimdac.toml` (the drawn cells alone, kind analog).
+`signoff/`: `channel.toml` (the whole channel and its model, kind models), `discriminator.toml`
+and `trimdac.toml` (the drawn cells alone, kind analog).
 
 ## Pins
 
@@ -161,18 +194,21 @@ follows the gain instead of holding a fixed voltage (see the design notes).
 On the second draw the 3σ share of the range lies within ±0.69 and the untrimmed σ is 0.91 to
 1.14 fC.
 
-In the CI run the printed `cpu_s` of a sample was 42.6 to 91.9 s, with eight samples at once on
-the extracted netlists. That is above the plan's 15 to 35 s, and it is listed as `trim_cpu`.
+In the CI run the printed `cpu_s` of a sample was 35.7 to 52.1 s, with eight samples at once on
+the extracted netlists. That is above the plan's 15 to 35 s, and it is listed as `trim_cpu`: a
+search step of the extracted cells costs 1.2 to 1.5 s, and three recorded attempts to cut it are
+in the design notes.
 
 ## Layout
 
 ```
 circuits/     one subcircuit a block, and the channel top
-benches/      sign-off decks; benches/blocks/ holds the block benches
-readout/      measurements, the tester procedure and the trim bench
+model/        the Verilog-A model of the channel
+benches/      sign-off decks; benches/blocks/ holds the block benches, benches/model/ the model bench's
+readout/      measurements, the tester procedure, the trim and model benches and the record scripts
 tests/        pytest tests; tests/cases/ holds inputs that the project wrote
 layout/       the layout script of the discriminator and the trim DAC, and its picture writer
 crossings/    the configuration of the range crossings, outside CI
 signoff/      sign-off configurations, locked limits and the pending list
-doc/          design review, design notes, crossings and layout pictures
+doc/          datasheet, design review, design notes, crossings, records and plots
 ```

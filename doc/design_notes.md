@@ -118,4 +118,4 @@ Each entry is a design failure met while building the channel: what failed, its 
 - Trapezoidal integration in the search instance: 272 points but 1.39 s a step, no gain. Dropped.
 - Range ends to 0.6 fC instead of 0.2 fC: 32 steps instead of 34, about 6% less. Dropped as too small to matter.
 
-The best figure stays the CI run's 42.6 to 91.9 s a sample with eight samples at once, and the whole CI run stays under 30 minutes.
+The best figure is the clean-clone CI run of b6adb99: 35.7 to 52.1 s a sample with eight samples at once, and the whole CI run took 14 min 45 s.

@@ -1,0 +1,260 @@
+# umbrawire_readout datasheet
+
+umbrawire_readout is one readout channel for an anode wire of a multiwire proportional chamber, on
+IHP SG13G2 at 1.2 V. A regulated common-gate preamplifier takes the chamber current at about 25 Ω,
+and a second preamplifier on a dummy input gives the reference side of a pseudo-differential
+chain. The shaper converts both currents to a differential voltage and cancels the chamber's ion
+tail with one pole and zero, and the differential amplifier adds gain and a second pole and zero.
+A non-linear baseline restorer senses the differential amplifier's output and returns an
+integrated correction current to the shaper's outputs. Its first stage clips at some 55 to 80 mV,
+so a real pulse feeds it only its clipped area, and the baseline stays put at high rates. A
+discriminator with input, threshold and cross-coupled pairs gives a CMOS pulse, and a 5-bit DAC
+trims its offset once in production.
+
+```
+  in ──► preamp ──┐                        ┌──────────── blr ◄────────────┐
+ (cdet)           ├──► shaper ──► (fb) ────┴──► diffamp ──┬───────────────┘
+ in_ref ─► preamp ┘    pole/zero                R-RC      │
+ (cref)                                                    ▼
+                               vth_p, vth_n ──► discriminator ──► out
+                               trim0..trim4 ──► trimdac ──┘
+```
+
+The channel has no logic. You hold the trim code on five pins and the threshold on two, and the
+channel needs no clock, reset or configuration.
+
+## Using the channel
+
+Feed each bias pin its reference current, set the differential threshold around 0.7 V on vth_p
+and vth_n, and hold the trim code that the tester found. The threshold for 5 fC of chamber charge
+is 5/50 of the differential peak that a 50 fC chamber pulse gives at the discriminator input
+(about 15 mV at the typical corner). Charges in this datasheet are chamber charges: the charge of a
+1/(t + 1.5 ns) current over its first 1 µs. Only about a third of it arrives within the peaking
+time, so the noise quoted as ENC for a delta charge (0.54 to 0.70 fC) is some four times smaller
+than the same noise in chamber charge (2.0 to 2.8 fC).
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| in | input | anode wire; the detector current flows out of it |
+| in_ref | input | dummy input, 10 pF to ground |
+| out | output | CMOS discriminator pulse, for a kit buffer and 50 fF |
+| vth_p, vth_n | input | differential threshold around 0.7 V, through 200 Ω or less |
+| trim0 to trim4 | input | trim code, CMOS levels, trim0 the least significant |
+| vdd, vss | supply | 1.14 to 1.26 V |
+
+## Bias currents
+
+Each bias pin takes its reference current into a diode-connected transistor, and every current
+source in the channel is a mirror of one of them. The supply power below includes these currents.
+
+| Pin | Current | Block |
+|---|---|---|
+| ib_pre | 10 µA | signal preamplifier, booster load |
+| ib_pre_cg | 5 µA | signal preamplifier, common-gate branch and input sink |
+| ib_ref | 2.5 µA | dummy preamplifier, booster load |
+| ib_ref_cg | 5 µA | dummy preamplifier, common-gate branch and input sink |
+| ib_shaper | 5 µA | shaper |
+| ib_diffamp | 5 µA | differential amplifier |
+| ib_blr | 5 µA | baseline restorer |
+| ib_disc | 10 µA | discriminator |
+| ib_hyst | 5 µA | discriminator, cross-coupled pair |
+| ib_dac | 5 µA | trim DAC |
+
+## Electrical characteristics
+
+Min and max are over the corners tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.14 V, −20 C, passives wcs)
+and ff_hot (ff, 1.26 V, 85 C, passives bcs), and over the detector capacitances or mismatch
+samples that the conditions name. Typ is the tt value (the median where tt has several). A
+single value in the Typ column holds at every corner. The Source column says what was simulated:
+
+- schematic and extraction: the whole channel on transistors, with the discriminator and the
+  trim DAC as extracted from their layouts (capacitance only) and the other four blocks as
+  schematics with estimated wire loads;
+- schematic: the blocks as schematics;
+- extraction or layout: the drawn cell alone;
+- model: the Verilog-A model of the channel, with parameters fitted at the same corner.
+
+The Run column names the run: CI is `.ci/run` on a clean clone of the commit given, and the other
+names are the make targets that write the records under `doc/`, with the commit that they ran on.
+The limits are the specification's, except those marked as the plan's or the project's.
+
+<!-- Begin of the generated table: characteristics -->
+<!-- Written by readout/datasheet.py from /tmp/clean/build/signoff (CI b6adb99) and the records in doc/; edit the script, not the table -->
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Output pulses for one 20 fC hit | 0, 56 and 100 pF |  | 1 |  |  | 1 | schematic and extraction | CI b6adb99 |
+| Peaking time at the discriminator input | 50 fC, 56 pF | 13.3 | 14.2 | 15.3 | ns | 8 to 20 | schematic and extraction | CI b6adb99 |
+| Gain at the discriminator input, differential | 50 fC, 0 to 100 pF | 2.28 | 2.92 | 3.35 | mV/fC |  | schematic and extraction | CI b6adb99 |
+| Output pulse width | 150 fC, 0 to 100 pF | 24.8 | 26.6 | 29.8 | ns | at most 80 | schematic and extraction | CI b6adb99 |
+| Undershoot after the pulse, share of its peak | 150 fC, 0 to 100 pF | 35.0 | 36.4 | 38.5 | % |  | schematic and extraction | CI b6adb99 |
+| Output pulses for 150 fC, then 20 fC 80 ns later | 0, 56 and 100 pF |  | 2 |  |  | 2 | schematic and extraction | CI b6adb99 |
+| ENC, delta charge | 56 pF | 3349 | 3772 | 4392 | e rms | at most 5000 (stretch 3500) | schematic and extraction | CI b6adb99 |
+| ENC, delta charge | 0 pF | 2151 | 2306 | 2484 | e rms |  | schematic | enccurve 53b62ce |
+| ENC, delta charge | 150 pF | 6979 | 8171 | 9638 | e rms |  | schematic | enccurve 53b62ce |
+| Noise at the discriminator input | 56 pF | 6.67 | 7.04 | 7.04 | mV rms |  | schematic | scurves 53b62ce |
+| Noise in chamber charge | 56 pF | 2.00 | 2.36 | 2.81 | fC rms |  | schematic | scurves 53b62ce |
+| Threshold-to-noise ratio at 5 fC | 56 pF | 1.78 | 2.11 | 2.50 |  |  | schematic | scurves 53b62ce |
+| Noise count rate at 5 fC | 56 pF, no charge | 1.61e6 | 4.61e6 | 9.40e6 | Hz |  | model | scurves 53b62ce |
+| Noise count rate at 5 fC, Rice estimate | 56 pF, from the noise spectrum | 1.91e6 | 5.18e6 | 1.07e7 | Hz |  | schematic | scurves 53b62ce |
+| Threshold for a noise rate of 100 kHz | 56 pF | 6.8 | 8.3 | 9.8 | fC |  | model | scurves 53b62ce |
+| Threshold for a noise rate of 1 kHz | 56 pF, extrapolated | 9.1 | 11.0 | 12.9 | fC |  | model | scurves 53b62ce |
+| S-curve 50% point, 5 fC | 56 pF, threshold in chamber charge | 5.94 | 6.57 | 7.12 | fC |  | model | scurves 53b62ce |
+| S-curve width, 5 fC | 56 pF, erf sigma | 1.87 | 1.97 | 2.24 | fC |  | model | scurves 53b62ce |
+| S-curve 50% point, 10 fC | 56 pF, threshold in chamber charge | 10.50 | 11.03 | 11.44 | fC |  | model | scurves 53b62ce |
+| S-curve width, 10 fC | 56 pF, erf sigma | 1.94 | 2.09 | 2.49 | fC |  | model | scurves 53b62ce |
+| S-curve 50% point, 20 fC | 56 pF, threshold in chamber charge | 20.19 | 20.59 | 21.01 | fC |  | model | scurves 53b62ce |
+| S-curve width, 20 fC | 56 pF, erf sigma | 2.10 | 2.20 | 2.59 | fC |  | model | scurves 53b62ce |
+| Baseline shift after twenty 50 fC hits at 5 MHz | 0 to 100 pF | 0.026 | 0.041 | 0.107 | fC | at most 0.5 | schematic and extraction | CI b6adb99 |
+| Output pulses for twenty 50 fC hits at 5 MHz | 0 to 100 pF |  | 20 |  |  | 20 | schematic and extraction | CI b6adb99 |
+| Counting efficiency, Poisson 50 fC hits | 1 MHz, 56 pF | 0.974 | 0.974 | 0.985 |  |  | model | ratescan 53b62ce |
+| Baseline shift, Poisson 50 fC hits | 1 MHz, 56 pF | -0.018 | 0.075 | 0.147 | fC |  | model | ratescan 53b62ce |
+| Baseline spread, Poisson 50 fC hits | 1 MHz, 56 pF | 0.042 | 0.044 | 0.053 | fC rms |  | model | ratescan 53b62ce |
+| Counting efficiency, Poisson 50 fC hits | 10 MHz, 56 pF | 0.775 | 0.799 | 0.816 |  |  | model | ratescan 53b62ce |
+| Baseline shift, Poisson 50 fC hits | 10 MHz, 56 pF | -0.379 | 0.416 | 0.898 | fC |  | model | ratescan 53b62ce |
+| Baseline spread, Poisson 50 fC hits | 10 MHz, 56 pF | 0.123 | 0.132 | 0.178 | fC rms |  | model | ratescan 53b62ce |
+| Supply power, bias references included | idle | 2.30 | 2.66 | 3.01 | mW | at most 3 at tt | schematic and extraction | CI b6adb99 |
+| Preamplifier loop phase margin | 100 pF | 65.6 | 65.6 | 71.0 | degree | at least 55 | schematic | CI b6adb99 |
+| Preamplifier loop phase margin | 0 pF | 104.0 | 104.0 | 106.0 | degree | at least 45 | schematic | CI b6adb99 |
+| Preamplifier loop phase margin | 56 pF | 61.6 | 61.6 | 66.2 | degree | at least 45 | schematic | CI b6adb99 |
+| Restorer loop phase margin, differential mode | 56 pF | 88.1 | 88.2 | 88.5 | degree | at least 60 | schematic | CI b6adb99 |
+| Start-up, baseline within 0.5 fC of its final value | 5 mismatch samples | 350 | 521 | 789 | µs | at most 1000 | schematic and extraction | CI b6adb99 |
+| Output pulses for 20 fC after start-up | 5 mismatch samples |  | 1 |  |  | 1 | schematic and extraction | CI b6adb99 |
+| Output rises while the baseline settles | 5 mismatch samples |  | 0 |  |  | at most 1 | schematic and extraction | CI b6adb99 |
+| Dummy preamplifier balance | quarter booster current | -0.72 | -0.43 | -0.32 | µA | -1 to 1 | schematic | CI b6adb99 |
+| Threshold offset before trim, sigma | 40 mismatch samples | 1.09 | 1.20 | 1.38 | fC |  | schematic and extraction | CI b6adb99 |
+| Offset before trim, mean less and plus 3 sigma, share of the trim range | 40 mismatch samples | -0.75 |  | 0.83 |  | -1 to 1 | schematic and extraction | CI b6adb99 |
+| Threshold offset after trim, worst sample | 40 mismatch samples | 0.19 | 0.19 | 0.39 | fC | at most 0.5 | schematic and extraction | CI b6adb99 |
+| Trim DAC mean step | 40 mismatch samples | 289 | 296 | 302 | nA |  | extraction | CI b6adb99 |
+| Trim DAC smallest step, share of the mean | 40 mismatch samples | 0.88 | 0.88 | 0.99 | LSB | at least 0.5 | extraction | CI b6adb99 |
+| Discriminator delay, 20 fC-sized pulse over 5 fC |  | 9.9 | 9.9 | 10.0 | ns |  | extraction | CI b6adb99 |
+| Discriminator area | drawn |  | 5585 |  | µm² |  | layout | CI b6adb99 |
+| Trim DAC area | drawn |  | 3777 |  | µm² |  | layout | CI b6adb99 |
+| Model against transistors, peak at 50 fC | 56 pF | 0.22 | 0.77 | 1.19 | % | at most 10 | model against schematic and extraction | CI b6adb99 |
+| Tail residual, 200 ns to 1 µs after 50 fC | 56 pF | 0.065 | 0.065 | 0.090 | % of peak | at most 0.1 (plan) | model | CI b6adb99 |
+
+<!-- End of the generated table: characteristics -->
+
+## Noise and threshold
+
+![ENC against detector capacitance](enc_cdet.png)
+
+The noise bench gives the noise at the discriminator input from ngspice's .noise analysis. The
+model's threshold scans add noise of that rms at the model's input, as a parallel current and a
+series voltage whose densities are fitted to the spectrum, from seeded trrandom sources (the
+transistors are silent in a transient run).
+
+The ENC is 3350 to 4390 e at 56 pF and rises by 38 to 56 e/pF above it (figure above, `make enccurve`).
+In chamber charge this is 2.0 to 2.8 fC rms, because a chamber pulse delivers only about a third
+of its charge within the peaking time. The specified 5 fC threshold is therefore only 1.8 (ff_hot)
+to 2.5 (ss_cold) times the noise at the discriminator input, and the channel counts noise at
+megahertz rates there: 1.6 to 9.4 MHz in the model's scan with no charge. For fewer than 1 kHz
+of noise pulses at every corner, set the threshold to 13 fC or more; the table gives each
+corner's thresholds for 100 kHz and 1 kHz. The scan with no charge lies within 0.64 to 0.89 of
+the Rice estimate f0·exp(−V²/2σ²) from the noise bench's spectrum, at every threshold that
+counted at least 30 pulses, and the 1 kHz thresholds are extrapolated from the scan by the same
+form.
+
+Each S-curve drives 200 hits of one charge, 2 µs apart, with the noise on. The 50% points lie 0.2
+to 2.1 fC above the charge, since noise on the pulse's top raises its highest point, and the
+widths (the erf's sigma) are 1.9 to 2.6 fC, close to the noise in chamber charge. At thresholds
+far below the charge the efficiency falls a little, because noise already holds the output high
+when the hit arrives.
+
+![S-curves](scurves.png) ![Noise count rate](noise_rate.png)
+
+## Pulse shape
+
+![Shaped pulse at the three corners](pulse_corners.png)
+
+The differential amplifier's 40 ns zero differentiates the shaped pulse, so it is bipolar. After
+150 fC it undershoots by about a third of its peak, and a 20 fC hit 80 ns after a 150 fC hit still
+gives its own output pulse at every corner and at 0, 56 and 100 pF. A unipolar pulse needs the
+restorer's range re-planned; it is listed as open.
+
+## Rate
+
+The rate scan drives seeded Poisson trains of 50 fC hits at 56 pF on the model, with the
+threshold at 5 fC, and counts over at least 1000 hits once the restorer has settled
+(`make ratescan`). The efficiency is output pulses over hits. It is 0.999 at 100 kHz and falls to
+0.77 to 0.82 at 10 MHz, because hits closer than the output pulse's width merge into one pulse.
+In a check at tt and 1 MHz, every missed hit came 4 to 24 ns after the one before, and no hit gave
+two pulses. The baseline, sampled where no hit came in the 400 ns before, moves by at
+most 0.15 fC up to 1 MHz and by 0.42, 0.90 and −0.38 fC at 10 MHz at tt, ss_cold and ff_hot,
+with a spread of 0.12 to 0.18 fC rms. The restorer's clip keeps each pulse's share of the
+correction small, so the shift grows with the rate but stays below the 5 fC threshold's tenth
+up to 1 MHz.
+
+![Rate scan](ratescan.png)
+
+## Offset and trim
+
+![Offset before and after trim](trim_offset.png)
+
+The tester finds the trim code once, at 27 C and 1.2 V, with the channel's own recorded 50 fC pulse
+scaled to 5 fC, and the code is then held at the corner's temperature and supply. The histograms
+show the threshold's distance from 5 fC for 40 mismatch samples at each corner, before trim (at
+code 16) and after.
+
+## Start-up
+
+The restorer starts from a zero state when the supply ramps up, slews in clip and then settles.
+The baseline is within 0.5 fC of its final value within the start-up time in the table, and the
+output does not fire while it settles. Five mismatch samples are run at each corner, so the
+restorer has a standing offset to pull in.
+
+## Layout
+
+| Cell | Size | Wiring capacitance |
+|---|---|---|
+| discriminator | 59.46 × 93.94 µm | 374 fF |
+| trimdac | 48.76 × 77.46 µm | 360 fF |
+
+`layout/core.py` draws both cells (`make layout`); the sizes are its output, and the wiring
+capacitance is the extraction's figure in the CI run that the table names.
+
+![Discriminator layout](discriminator_layout.png) ![Trim DAC layout](trimdac_layout.png)
+
+The preamplifiers, shaper, differential amplifier and restorer are not drawn yet.
+
+## Model
+
+`model/channel.va` holds two modules, compiled by OpenVAF (`make model`). `front_end` takes the
+detector current through an input impedance r_in + s·l_in, multiplies it by the preamplifier's
+current gain and output pole, and converts it through the shaper's transresistance, its three poles
+and its tail-cancelling zero τ_tail. The differential amplifier adds its gain, two poles and its
+zero τ_zero. The restorer integrates v_clip·tanh(A/v_clip) of the output A, with the loop time
+constant τ_restorer, and subtracts the result at the shaper's output. `discriminator` is a tanh of
+0.5 mV input step. The model is continuous in time and uses no events.
+
+The model bench fits every parameter at each corner from block runs on transistors: the chain's
+response from 10 kHz to 2 GHz with the restorer loop opened above DC, a small step of the
+restorer loop for τ_restorer, and a 2 µs burst far beyond the clip for v_clip. It then compares the
+model's 50 fC pulse at 56 pF with the transistors'. The gain and r_shaper carry the sign of the
+bench's ammeter between the preamplifier and the shaper, so only their product, which is positive,
+has a meaning.
+
+<!-- Begin of the generated table: model -->
+<!-- Written by readout/datasheet.py from /tmp/clean/build/signoff (CI b6adb99) and the records in doc/; edit the script, not the table -->
+
+| Parameter | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| r_in | Ω | 22.820 | 28.154 | 27.627 |
+| l_in | nH | 23.955 | 11.038 | 26.576 |
+| gain |  | -0.982 | -0.979 | -0.986 |
+| tau_preamp | ns | 1.216 | 0.932 | 1.373 |
+| r_shaper | kΩ | -7.144 | -8.088 | -6.847 |
+| tau_shaper1 | ns | 13.720 | 15.483 | 12.189 |
+| tau_shaper2 | ns | 13.720 | 15.483 | 12.188 |
+| tau_shaper3 | ns | 2.775 | 3.188 | 2.311 |
+| tau_tail | ns | 221.176 | 254.912 | 171.518 |
+| gain_diffamp |  | 1.492 | 1.588 | 1.394 |
+| tau_diffamp1 | ns | 13.739 | 14.994 | 12.473 |
+| tau_diffamp2 | ns | 3.820 | 4.195 | 3.466 |
+| tau_zero | ns | 40.688 | 44.469 | 35.854 |
+| tau_restorer | µs | 91.457 | 67.662 | 122.653 |
+| v_clip | mV | 66.350 | 55.385 | 78.423 |
+
+<!-- End of the generated table: model -->
