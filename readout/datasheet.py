@@ -10,11 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from .records import ROOT, read_csv
-from .waveform import MeasurementError
+from .waveform import MeasurementError, figure, read_figures
 
 SCRIPT = "readout/datasheet.py"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)")
 BEGIN = "<!-- Begin of the generated table: {} -->"
 END = "<!-- End of the generated table: {} -->"
 
@@ -72,10 +71,12 @@ class Sources:
             if not run.is_dir() or folder not in run.name:
                 continue
             for log in sorted(run.glob("*.log")):
-                for line in log.read_text(errors="replace").splitlines():
-                    match = PRINTED.match(line.strip())
-                    if match and match[1] == name:
-                        found.append(Value(corner_of(run.name), finite(match[2], f"{log} {name}")))
+                figures = read_figures(log)
+                if name in figures:
+                    try:
+                        found.append(Value(corner_of(run.name), figure(figures, name)))
+                    except MeasurementError as error:
+                        raise MeasurementError(f"{log}: {error}") from None
         if not found:
             raise MeasurementError(f"no run of {config} {bench} printed {name}")
         return found

@@ -3,7 +3,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .records import CORNERS, ROOT, note, read_csv, simulate, write_csv
+from .records import CORNERS, ROOT, note, read_csv, shown, simulate, write_csv
 from .waveform import MeasurementError, figure, read_figures
 
 SCRIPT = "readout/enc_curve.py"
@@ -14,12 +14,6 @@ LIMIT_AT_PF = 56
 
 def log(line):
     print(f"enc curve: {line}", flush=True)
-
-
-def shown(path):
-    """A path as the record gives it, relative to the project where it lies inside."""
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def read_enc(path):

@@ -33,6 +33,21 @@ def crossings(time, signal, level):
     return ups, downs
 
 
+def rising_edges(time, signal, level):
+    """Times at which a record rises through a level, refused unless the record is clean."""
+    if time is None or signal is None:
+        raise MeasurementError("a record is missing")
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
+        raise MeasurementError("a record is empty or its time and values differ in length")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(signal)) or not np.isfinite(level):
+        raise MeasurementError("a record or its level holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("the time of a record does not rise")
+    ups, _ = crossings(time, signal, level)
+    return np.array(ups)
+
+
 def count_pulses(time, output, vdd, start=None, stop=None):
     """Complete logic pulses of `output` in a window, with every fault found.
 

@@ -8,13 +8,11 @@ import numpy as np
 
 from .model_fit import (at_frequency, clip_level, fit_decay, fit_response, input_impedance, peak_error_pct,
                         pulse_peak, tail_residual_pct)
-from .ngspice import Session
-from .spice import kit_root
+from .ngspice import started
+from .spice import ROOT, channel_model, kit_osdi
 from .trim_bench import environment, project_text
 from .waveform import MeasurementError
 
-ROOT = Path(__file__).resolve().parent.parent
-MODEL = ROOT / "build/model/channel.osdi"
 HIT = 200e-9
 STEP = 20e-6
 
@@ -44,15 +42,13 @@ class Bench:
     """One ngspice session for the block runs, the model and the transistor channel."""
 
     def __init__(self, folder, header, netlist, detector):
-        if not MODEL.is_file():
-            raise MeasurementError(f"{MODEL.relative_to(ROOT)} is missing; run make model")
+        try:
+            model = channel_model()
+        except FileNotFoundError as error:
+            raise MeasurementError(str(error)) from None
         self.folder, self.header, self.netlist = Path(folder), header, netlist
         self.detector = detector
-        self.session = Session()
-        for line in ("set num_threads=1", "set ng_nomodcheck", f"setcs sourcepath = ( $sourcepath {ROOT} )"):
-            self.session.command(line)
-        for path in sorted((kit_root() / "libs.tech/ngspice/osdi").glob("*.osdi")) + [MODEL]:
-            self.session.command(f"osdi {path}")
+        self.session = started(kit_osdi() + [model], ROOT)
 
     def load(self, name, lines):
         """Write a deck into the run's folder and load it."""

@@ -24,34 +24,25 @@ class Response:
         return value
 
 
+def _record(axis, values, what, least, kind=float):
+    """A record as arrays, refused unless both are finite, equally long and the axis rises."""
+    if axis is None or values is None:
+        raise MeasurementError(f"the {what} is missing")
+    axis, values = np.asarray(axis, dtype=float), np.asarray(values, dtype=kind)
+    if axis.ndim != 1 or axis.shape != values.shape or len(axis) < least:
+        raise MeasurementError(f"the {what} needs at least {least} points, as many values as steps")
+    if not np.all(np.isfinite(axis)) or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"the {what} holds a value that is not a number")
+    if np.any(np.diff(axis) <= 0):
+        raise MeasurementError(f"the steps of the {what} do not rise")
+    return axis, values
+
+
 def _checked(frequency, response):
-    if frequency is None or response is None:
-        raise MeasurementError("a response is missing")
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != response.shape or len(frequency) < 8:
-        raise MeasurementError("a response needs at least 8 points, one a frequency")
-    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(response)):
-        raise MeasurementError("a response holds a value that is not a number")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("the frequencies of a response do not rise")
+    frequency, response = _record(frequency, response, "response", 8, complex)
     if np.any(np.abs(response) == 0):
         raise MeasurementError("a response is zero at some frequency")
     return frequency, response
-
-
-def _series(time, signal, what):
-    """A time record as arrays, refused unless both are finite, equally long and time rises."""
-    if time is None or signal is None:
-        raise MeasurementError(f"the {what} is missing")
-    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or len(time) < 3:
-        raise MeasurementError(f"the {what} is empty or its time and signal differ in length")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(signal)):
-        raise MeasurementError(f"the {what} holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError(f"the time of the {what} does not rise")
-    return time, signal
 
 
 def fit_response(frequency, response, zeros, poles, band):
@@ -98,15 +89,7 @@ def input_impedance(frequency, v_in, cdet):
 
 def at_frequency(frequency, values, point):
     """A response read at one frequency, interpolated on a log scale."""
-    if frequency is None or values is None:
-        raise MeasurementError("a response is missing")
-    frequency, values = np.asarray(frequency, dtype=float), np.asarray(values, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != values.shape or len(frequency) < 2:
-        raise MeasurementError("a response is empty or its frequencies and values differ in length")
-    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(values)):
-        raise MeasurementError("a response holds a value that is not a number")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("the frequencies of a response do not rise")
+    frequency, values = _record(frequency, values, "response", 2, complex)
     if not frequency[0] <= point <= frequency[-1]:
         raise MeasurementError(f"{point:.3g} Hz lies outside the run's {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
     log = np.log(frequency)
@@ -119,7 +102,7 @@ def fit_decay(time, signal, step_time, settle=10e-6):
     Returns (tau, start, base, worst error in volts). The first stage's mirrors lag by a few
     microseconds at their tens of nanoamperes, so the fit starts settle after the step.
     """
-    time, signal = _series(time, signal, "restorer run")
+    time, signal = _record(time, signal, "restorer run", 3)
     before = (time > step_time - 10e-6) & (time < step_time)
     after = time > step_time + settle
     if before.sum() < 3 or after.sum() < 20:
@@ -161,7 +144,7 @@ def clip_level(time, signal, start, stop, tau, settle=10e-6):
     settle after it, once the first stage's mirrors have passed on all of their charge.
     Returns (v_clip, shift in volts).
     """
-    time, signal = _series(time, signal, "burst run")
+    time, signal = _record(time, signal, "burst run", 3)
     before = (time > start - 10e-6) & (time < start)
     after = time > stop + settle
     if before.sum() < 3 or after.sum() < 20:
@@ -192,7 +175,7 @@ def clip_level(time, signal, start, stop, tau, settle=10e-6):
 
 def pulse_peak(time, signal, start):
     """Peak above the baseline of the 50 ns before start."""
-    time, signal = _series(time, signal, "pulse run")
+    time, signal = _record(time, signal, "pulse run", 3)
     before = (time > start - 50e-9) & (time < start)
     after = time > start
     if before.sum() < 3 or after.sum() < 3:
@@ -207,7 +190,7 @@ def pulse_peak(time, signal, start):
 def tail_residual_pct(time, signal, start, first=200e-9, last=1e-6):
     """Largest deviation from the baseline between first and last after start, in % of the peak."""
     peak, base = pulse_peak(time, signal, start)
-    time, signal = _series(time, signal, "pulse run")
+    time, signal = _record(time, signal, "pulse run", 3)
     window = (time >= start + first) & (time <= start + last)
     if window.sum() < 3 or time[-1] < start + last:
         raise MeasurementError(f"the pulse run ends before {1e9 * (start + last):.0f} ns")

@@ -109,6 +109,21 @@ class Session:
         return pairs[0::2] + 1j * pairs[1::2]
 
 
+def started(osdi=(), folder=None):
+    """A session on one thread, with compiled models loaded and includes read from folder.
+
+    The shared library reads no start-up file, so the kit's and the project's models are loaded here.
+    """
+    session = Session()
+    session.command("set num_threads=1")
+    session.command("set ng_nomodcheck")
+    if folder is not None:
+        session.command(f"setcs sourcepath = ( $sourcepath {folder} )")
+    for path in osdi:
+        session.command(f"osdi {path}")
+    return session
+
+
 def _is_error(line):
     # A singular matrix or a failed gmin stepping is only a warning, because ngspice goes on to
     # step the sources; it prints an error line if the operating point fails in the end.

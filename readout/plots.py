@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .records import CORNERS, ROOT, fitted_model, note
+from .records import CORNERS, ROOT, fitted_model, note, shown
 from .waveform import MeasurementError, figure, read_figures
 
 SCRIPT = "readout/plots.py"
@@ -18,12 +18,6 @@ BIN_FC = 0.2
 
 def log(line):
     print(f"plots: {line}", flush=True)
-
-
-def shown(path):
-    """A path as a note gives it, relative to the project where it lies inside."""
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def tree_commit(folder):
@@ -64,16 +58,11 @@ def read_pulse(path):
 
 def read_offsets(path):
     """Untrimmed and trimmed signed offsets in fC from one trim bench log."""
-    path = Path(path)
     figures = read_figures(path)
-    text = path.read_text(errors="replace")
-    values = []
-    for name in OFFSETS:
-        # Name a garbled line, which read_figures passes over as if it were missing
-        if name not in figures and any(line.strip().startswith(name) for line in text.splitlines()):
-            raise MeasurementError(f"{path}: the {name} line is not a number")
-        values.append(figure(figures, name))
-    return tuple(values)
+    try:
+        return tuple(figure(figures, name) for name in OFFSETS)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
 
 
 def collect_offsets(folder):

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import crossings
+from .chamber import FALL, LENGTH, RAMP, TZERO, chamber_pulse
+from .measure import rising_edges
 from .ngspice import SpiceError
 from .records import CORNERS, ROOT, fitted_model, model_session, note, write_csv
 from .waveform import MeasurementError, figure, read_figures
@@ -29,13 +30,6 @@ TAIL = 2e-6
 SAMPLE_STEP = 50e-9
 QUIET_BEFORE = 400e-9
 QUIET_AFTER = 50e-9
-
-# Shape hits as benches/chamber.inc does
-RAMP = 0.5e-9
-TZERO = 1.5e-9
-LENGTH = 1e-6
-FALL = 10e-9
-NORM = 1 - TZERO / RAMP * np.log((RAMP + TZERO) / TZERO) + np.log((LENGTH + TZERO) / (RAMP + TZERO))
 
 # Sample one pulse at five points on its rise, then in steps of 10% in t + 1.5 ns. Linear
 # interpolation of the 1/(t + 1.5 ns) head and tail then errs by about 0.1% at most.
@@ -66,13 +60,6 @@ def check_times(values, name):
 
 
 # Build the detector current
-
-def chamber_pulse(delay, charge):
-    """Current of one chamber hit, delay seconds after it starts, as benches/chamber.inc draws it."""
-    delay = np.asarray(delay, dtype=float)
-    envelope = np.clip(delay / RAMP, 0, 1) * np.clip(1 - (delay - LENGTH) / FALL, 0, 1)
-    return charge / NORM * envelope / (np.maximum(delay, 0) + TZERO)
-
 
 def pulse_times():
     """Delays at which one hit's current is sampled for the pwl source."""
@@ -158,16 +145,6 @@ def write_source(path, points, current):
 
 
 # Measure the runs
-
-def rising_edges(time, signal, level):
-    """Times at which a signal rises through a level."""
-    time = check_times(time, "time")
-    signal = np.asarray(signal, dtype=float)
-    if signal.shape != time.shape or len(time) < 3 or not np.all(np.isfinite(signal)):
-        raise MeasurementError("a waveform needs a finite value at each of at least three times")
-    ups, _ = crossings(time, signal, level)
-    return np.array(ups)
-
 
 def lone_pulse(time, shaped, hit, share):
     """Peak of one hit's pulse after the hit, and the delay from the hit to share of that peak."""

@@ -5,13 +5,12 @@ import subprocess
 import time
 from pathlib import Path
 
-from .ngspice import Session
+from .ngspice import started
+from .spice import ROOT, channel_model
 from .waveform import MeasurementError
 
-ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/channel.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-MODEL = ROOT / "build/model/channel.osdi"
 
 
 def commit():
@@ -23,6 +22,12 @@ def commit():
     status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout
     changed = [line[3:] for line in status.splitlines() if not line[3:].startswith("doc/")]
     return (text or "unknown") + ("-dirty" if changed else "")
+
+
+def shown(path):
+    """A path as a record gives it, relative to the project where it lies inside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def note(script):
@@ -63,12 +68,10 @@ def fitted_model(corner, root, log=print):
 
 def model_session():
     """An ngspice session with the channel model loaded."""
-    if not MODEL.is_file():
-        raise MeasurementError("build/model/channel.osdi is missing; run make model")
-    session = Session()
-    for line in ("set num_threads=1", "set ng_nomodcheck", f"setcs sourcepath = ( $sourcepath {ROOT} )", f"osdi {MODEL}"):
-        session.command(line)
-    return session
+    try:
+        return started([channel_model()], ROOT)
+    except FileNotFoundError as error:
+        raise MeasurementError(str(error)) from None
 
 
 def write_csv(path, script, columns, rows, comments=()):

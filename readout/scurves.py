@@ -10,6 +10,10 @@ import numpy as np
 from scipy.optimize import curve_fit, nnls
 from scipy.special import erfc
 
+from .chamber import FALL, LENGTH, NORM, RAMP, TZERO
+from .measure import rising_edges
+from .model_bench import HIT as MODEL_HIT
+from .model_fit import pulse_peak
 from .records import CORNERS, ROOT, fitted_model, model_session, note, read_csv, simulate, write_csv
 from .waveform import MeasurementError, figure, read_figures
 
@@ -120,20 +124,6 @@ def fit_sources(frequency, power, parallel, series):
 
 
 # Counting
-
-def rising_edges(time, output, level):
-    """Times at which the output rises through the level."""
-    time, output = _finite(time, "output's time"), _finite(output, "output record")
-    level = float(_finite([level], "level")[0])
-    if time.shape != output.shape or len(time) < 2:
-        raise MeasurementError("an output record is empty or its time and values differ in length")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("the time of an output record does not rise")
-    above = output > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    share = (level - output[index]) / (output[index + 1] - output[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
 
 def fired(edges, hits, window):
     """Which hits have a rising edge within the window after them."""
@@ -276,8 +266,7 @@ def prepare(name, root):
     cards, fitted = fitted_model(name, root, log=log)
     model_run = cards.parent
     pulse = np.loadtxt(model_run / "model_pulse.txt")
-    base = pulse[(pulse[:, 0] > 150e-9) & (pulse[:, 0] < 200e-9), 1].mean()
-    gain = (pulse[:, 1].max() - base) / 50.0
+    gain = pulse_peak(pulse[:, 0], pulse[:, 1], MODEL_HIT)[0] / 50.0
 
     noise_run = simulate("noise", name, Path(root) / f"noise-{name}", log=log)[0]
     values = read_figures(noise_run / "run.log")
@@ -327,12 +316,11 @@ def scurve(session, corner, charge):
     """Efficiency against threshold for a train of hits of one charge."""
     thresholds = np.clip(charge * corner.gain + SCURVE_SIGMAS * corner.rms, 0.5 * corner.rms, None)
     thresholds = np.unique(np.round(thresholds, 7))
-    norm = 1 - 1.5e-9 / 0.5e-9 * np.log(2.0e-9 / 1.5e-9) + np.log((1e-6 + 1.5e-9) / 2.0e-9)
     hits = FIRST_HIT + SPACING * np.arange(HITS)
     # Repeat the chamber's hit every SPACING: a sawtooth in microseconds gives the time since the hit.
-    body = [f"venvelope envelope 0 pulse(0 1 {FIRST_HIT:.6g} 0.5n 10n {1e-6 - 0.5e-9:.6g} {SPACING:.6g})",
+    body = [f"venvelope envelope 0 pulse(0 1 {FIRST_HIT:.6g} {RAMP:.6g} {FALL:.6g} {LENGTH - RAMP:.6g} {SPACING:.6g})",
             f"vsince since 0 pulse(0 {1e6 * SPACING:.6g} {FIRST_HIT:.6g} {SPACING - 1e-12:.6g} 1p 0 {SPACING:.6g})",
-            f"bhit in 0 i = {charge * 1e-15 / norm:.6g} * v(envelope) / (v(since) * 1e-6 + 1.5e-9)",
+            f"bhit in 0 i = {charge * 1e-15 / NORM:.6g} * v(envelope) / (v(since) * 1e-6 + {TZERO:.6g})",
             *noise_sources(corner), *comparators(thresholds)]
     deck = model_deck(corner, body, f"Model S-curve at {charge:g} fC")
     time_points = run_model(session, corner, f"scurve_{charge:g}fc.cir", deck, hits[-1] + SPACING, len(thresholds))

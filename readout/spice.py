@@ -38,13 +38,27 @@ def header(corner, seed=None, temp=None, vdd=None):
     return "\n".join(lines) + "\n"
 
 
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build/model/channel.osdi"
+
+
+def kit_osdi():
+    """The kit's compiled compact models."""
+    return sorted((kit_root() / "libs.tech/ngspice/osdi").glob("*.osdi"))
+
+
+def channel_model():
+    """The compiled channel model, which make model builds."""
+    if not MODEL.is_file():
+        raise FileNotFoundError(f"{MODEL.relative_to(ROOT)} is missing; run make model")
+    return MODEL
+
+
 def write_spiceinit(folder):
     """Start-up file that loads the kit's compact models, one thread."""
-    osdi = sorted((kit_root() / "libs.tech/ngspice/osdi").glob("*.osdi"))
-    root = Path(__file__).resolve().parent.parent
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in osdi]
-    lines += [f"setcs sourcepath = ( $sourcepath {root} )"]
+    lines += [f"osdi {path}" for path in kit_osdi()]
+    lines += [f"setcs sourcepath = ( $sourcepath {ROOT} )"]
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

@@ -9,11 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from .measure import trip_state
-from .ngspice import Session
-from .spice import kit_root
+from .ngspice import started
+from .spice import ROOT, kit_osdi
 from .tester import CODES, Step, Tester, TrimError
 
-ROOT = Path(__file__).resolve().parent.parent
 CALIBRATION_FC = 50.0
 HIT = 100e-9
 BEFORE, AFTER = 10e-9, 45e-9
@@ -138,17 +137,11 @@ class SpiceChannel:
         self.folder = Path(folder)
         self.header, self.netlist = header, netlist
         self.log = log
-        self.session = Session()
+        self.session = started(kit_osdi(), ROOT)
         self.pulses = []
         self.pulse = None
         self.searching = False
         self.signature = None
-
-        # Load the kit's compact models by hand, since the shared library reads no start-up file here
-        for line in ("set num_threads=1", "set ng_nomodcheck", f"setcs sourcepath = ( $sourcepath {ROOT} )"):
-            self.session.command(line)
-        for path in sorted((kit_root() / "libs.tech/ngspice/osdi").glob("*.osdi")):
-            self.session.command(f"osdi {path}")
         (self.folder / "channel.cir").write_text(channel_deck(header, netlist))
         self.session.load(self.folder / "channel.cir")
         self.vdd = TRIM_VDD

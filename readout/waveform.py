@@ -41,10 +41,15 @@ def read_wrdata(path, signals):
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def read_figures(path):
-    """Figures printed as `name = number` in a log; a name printed twice keeps its last value."""
+    """Figures printed as `name = number` in a log; a name printed twice keeps its last value.
+
+    A name printed with one word that is not a number (nan, or a garbled value) is kept as NaN,
+    so that `figure` refuses it instead of reporting it missing.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
@@ -53,6 +58,8 @@ def read_figures(path):
         match = FIGURE.match(line)
         if match:
             figures[match[1].lower()] = float(match[2])
+        elif match := PRINTED.match(line):
+            figures[match[1].lower()] = math.nan
     return figures
 
 
@@ -61,6 +68,8 @@ def figure(figures, name):
     if name.lower() not in figures:
         raise MeasurementError(f"the run printed no {name}")
     value = figures[name.lower()]
+    if math.isnan(value):
+        raise MeasurementError(f"{name} is not a number")
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
     return value

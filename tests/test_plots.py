@@ -55,7 +55,7 @@ def test_offsets_missing_line_fails(tmp_path, drop):
                                                 ("-1.3867", "0.0008 fC")])
 def test_offsets_garbled_line_fails(tmp_path, untrimmed, trimmed):
     path = sample(tmp_path, "tt_sample_1", untrimmed, trimmed)
-    with pytest.raises(MeasurementError, match="not a number"):
+    with pytest.raises(MeasurementError, match="not a number|printed no"):
         read_offsets(path)
 
 

@@ -4,6 +4,7 @@ import pytest
 from scipy.integrate import quad
 
 from readout import ratescan
+from readout.chamber import NORM
 from readout.ratescan import (baseline, bench_peak, chamber_pulse, count_window, efficiency, lone_pulse,
                               poisson_hits, pulse_times, quiet_samples, rising_edges, train_current, write_source)
 from readout.waveform import MeasurementError
@@ -41,9 +42,9 @@ def read_chain(path):
 def test_pulse_holds_its_charge_in_the_first_microsecond():
     assert charge_between(0, 1e-6) == pytest.approx(CHARGE, rel=1e-6)
     assert chamber_pulse(-1e-9, CHARGE) == 0
-    assert chamber_pulse(0.25e-9, CHARGE) == pytest.approx(0.5 * CHARGE / ratescan.NORM / 1.75e-9)
-    assert chamber_pulse(0.5e-9, CHARGE) == pytest.approx(CHARGE / ratescan.NORM / 2e-9)
-    assert chamber_pulse(1.005e-6, CHARGE) == pytest.approx(0.5 * CHARGE / ratescan.NORM / (1.005e-6 + 1.5e-9))
+    assert chamber_pulse(0.25e-9, CHARGE) == pytest.approx(0.5 * CHARGE / NORM / 1.75e-9)
+    assert chamber_pulse(0.5e-9, CHARGE) == pytest.approx(CHARGE / NORM / 2e-9)
+    assert chamber_pulse(1.005e-6, CHARGE) == pytest.approx(0.5 * CHARGE / NORM / (1.005e-6 + 1.5e-9))
     assert chamber_pulse(1.02e-6, CHARGE) == 0
 
 
@@ -261,7 +262,7 @@ def test_bench_peak_refuses_a_missing_or_garbled_log(tmp_path):
     with pytest.raises(MeasurementError, match="no model_peak_mv"):
         bench_peak(tmp_path / "model.inc")
     (tmp_path / "command.log").write_text("model_peak_mv = abc\n")
-    with pytest.raises(MeasurementError, match="no model_peak_mv"):
+    with pytest.raises(MeasurementError, match="model_peak_mv"):
         bench_peak(tmp_path / "model.inc")
     (tmp_path / "command.log").write_text("model_peak_mv = nan\n")
     with pytest.raises(MeasurementError):

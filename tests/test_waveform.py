@@ -52,3 +52,12 @@ def test_read_figures(tmp_path):
         figure(values, "settle_us")
     with pytest.raises(MeasurementError, match="not finite"):
         figure({"x": float("inf")}, "x")
+
+
+def test_read_figures_keeps_a_garbled_value_as_not_a_number(tmp_path):
+    (tmp_path / "run.log").write_text("enc_e = nan\ngain_mv_per_fc = 3.1.2\nwidth_ns = 25.0\n")
+    values = read_figures(tmp_path / "run.log")
+    assert figure(values, "width_ns") == 25.0
+    for name in ("enc_e", "gain_mv_per_fc"):
+        with pytest.raises(MeasurementError, match="not a number"):
+            figure(values, name)
