@@ -110,8 +110,9 @@ the datasheet).
 | `make datasheet SIGNOFF_OUT=... RUN=...` | the datasheet's tables, from a whole sign-off run and the records | seconds |
 
 At the specified 5 fC threshold the channel counts noise: the threshold is 1.8 to 2.5 times the
-noise at the discriminator input, and the model counts 1.6 to 9.4 MHz of noise pulses with no
-charge, within a factor of 0.64 to 0.89 of the Rice estimate (datasheet, Noise and threshold).
+noise at the discriminator input (noise bench, schematic and extraction), and the model counts 1.6
+to 9.4 MHz of noise pulses with no charge, within a factor of 0.64 to 0.89 of the Rice estimate
+(`make scurves` on 53b62ce, model; datasheet, Noise and threshold).
 
 ## Getting started
 
@@ -147,7 +148,7 @@ and `trimdac.toml` (the drawn cells alone, kind analog).
 | in | input | chamber anode wire; the detector current flows out of it |
 | in_ref | input | dummy input, 10 pF to ground on the bench |
 | out | output | CMOS discriminator pulse, drives a kit buffer and 50 fF |
-| vth_p, vth_n | input | differential threshold around 0.7 V, 16 mV for 5 fC at tt |
+| vth_p, vth_n | input | differential threshold around 0.7 V, 14.8 mV for 5 fC at tt and 56 pF (pulse bench, CI b6adb99) |
 | trim0 to trim4 | input | trim code, CMOS levels, held by the tester |
 | vdd, vss | supply | 1.14 to 1.26 V |
 

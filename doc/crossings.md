@@ -42,8 +42,8 @@ Both runs were made in a clean export of the commit with the work tree's `crossi
 
 | Block | Works at every crossing | Notes |
 |---|---|---|
-| Preamplifier | yes | current gain 0.9997 to 0.9998 up to 15 µA. The input impedance at 50 MHz is 31.3 to 32.1 Ω at the three hot crossings, above the plan's 20 to 30 Ω (already listed as preamp_input_impedance). dummy_balance holds (−0.36 to −0.82 µA). |
-| Shaper and differential amplifier | yes | peaking 10.9 to 14.5 ns, width above a thirtieth of the peak 20.9 to 29.3 ns. The tail residual is 0.13% at ff_low_hot_wcs and 0.16% at ss_low_hot_wcs, above the plan's 0.1%. The gain is 2.53 mV/fC at ff_low_hot_bcs. |
+| Preamplifier | yes | current gain 0.9997 to 0.9998 up to 15 µA. The input impedance at 50 MHz is 31.3 to 32.1 Ω at the three hot crossings, above the plan's 20 to 30 Ω (listed as preamp_input_impedance). dummy_balance holds (−0.36 to −0.82 µA). |
+| Shaper and differential amplifier | yes | peaking 10.9 to 14.5 ns, width above a thirtieth of the peak 20.9 to 29.3 ns. The tail residual is 0.13% at ff_low_hot_wcs and 0.16% at ss_low_hot_wcs, above the plan's 0.1% (listed as tail_residual_crossings). The gain is 2.53 mV/fC at ff_low_hot_bcs. |
 | Baseline restorer | yes | τ is 60 µs at ss_cold_bcs and 120 to 141 µs at the hot crossings, above the 118 µs of ff_hot. |
 | Discriminator and trim DAC, run A | yes | one pulse for each shaped pulse, two ramp edges, hysteresis 2.8 to 3.7 mV, monotonic code sweep. |
 | Discriminator and trim DAC, run B | no | one pulse for each shaped pulse and two ramp edges, but the hysteresis falls to 0.44 to 0.92 mV at the three hot crossings (3.28 mV at ss_cold_bcs), and at ss_cold_bcs the code sweep is not monotonic between codes 24 and 26 (dnl −2.47 to 1.59 LSB). Whether the DAC or the DC sweep of the new latch causes this was not examined. |

@@ -1,13 +1,14 @@
 # umbrawire_readout datasheet
 
 umbrawire_readout is one readout channel for an anode wire of a multiwire proportional chamber, on
-IHP SG13G2 at 1.2 V. A regulated common-gate preamplifier takes the chamber current at about 25 Ω,
+IHP SG13G2 at 1.2 V. A regulated common-gate preamplifier takes the chamber current at 23 to 28 Ω
+(the model's fit at 1 MHz, CI b6adb99),
 and a second preamplifier on a dummy input gives the reference side of a pseudo-differential
 chain. The shaper converts both currents to a differential voltage and cancels the chamber's ion
 tail with one pole and zero, and the differential amplifier adds gain and a second pole and zero.
 A non-linear baseline restorer senses the differential amplifier's output and returns an
-integrated correction current to the shaper's outputs. Its first stage clips at some 55 to 80 mV,
-so a real pulse feeds it only its clipped area, and the baseline stays put at high rates. A
+integrated correction current to the shaper's outputs. Its first stage clips at 55 to 78 mV (the
+model's fit to the transistors, CI b6adb99), so a real pulse feeds it only its clipped area, and the baseline stays put at high rates. A
 discriminator with input, threshold and cross-coupled pairs gives a CMOS pulse, and a 5-bit DAC
 trims its offset once in production.
 
@@ -28,10 +29,11 @@ channel needs no clock, reset or configuration.
 Feed each bias pin its reference current, set the differential threshold around 0.7 V on vth_p
 and vth_n, and hold the trim code that the tester found. The threshold for 5 fC of chamber charge
 is 5/50 of the differential peak that a 50 fC chamber pulse gives at the discriminator input
-(about 15 mV at the typical corner). Charges in this datasheet are chamber charges: the charge of a
+(14.8 mV at tt and 56 pF, pulse bench in CI b6adb99, schematic and extraction). Charges in this datasheet are chamber charges: the charge of a
 1/(t + 1.5 ns) current over its first 1 µs. Only about a third of it arrives within the peaking
-time, so the noise quoted as ENC for a delta charge (0.54 to 0.70 fC) is some four times smaller
-than the same noise in chamber charge (2.0 to 2.8 fC).
+time, so the noise quoted as ENC for a delta charge (0.54 to 0.70 fC, noise bench in CI b6adb99) is
+some four times smaller than the same noise in chamber charge (2.0 to 2.8 fC, `make scurves` on
+53b62ce).
 
 ## Pins
 
@@ -146,11 +148,13 @@ model's threshold scans add noise of that rms at the model's input, as a paralle
 series voltage whose densities are fitted to the spectrum, from seeded trrandom sources (the
 transistors are silent in a transient run).
 
-The ENC is 3350 to 4390 e at 56 pF and rises by 38 to 56 e/pF above it (figure above, `make enccurve`).
+The ENC is 3350 to 4390 e at 56 pF (CI b6adb99) and rises by 38 to 56 e/pF above it (figure above,
+`make enccurve` on 53b62ce; both noise bench, schematic).
 In chamber charge this is 2.0 to 2.8 fC rms, because a chamber pulse delivers only about a third
 of its charge within the peaking time. The specified 5 fC threshold is therefore only 1.8 (ff_hot)
 to 2.5 (ss_cold) times the noise at the discriminator input, and the channel counts noise at
-megahertz rates there: 1.6 to 9.4 MHz in the model's scan with no charge. For fewer than 1 kHz
+megahertz rates there: 1.6 to 9.4 MHz in the model's scan with no charge (`make scurves` on
+53b62ce, as every figure of this section that follows). For fewer than 1 kHz
 of noise pulses at every corner, set the threshold to 13 fC or more; the table gives each
 corner's thresholds for 100 kHz and 1 kHz. The scan with no charge lies within 0.64 to 0.89 of
 the Rice estimate f0·exp(−V²/2σ²) from the noise bench's spectrum, at every threshold that
@@ -170,15 +174,18 @@ when the hit arrives.
 ![Shaped pulse at the three corners](pulse_corners.png)
 
 The differential amplifier's 40 ns zero differentiates the shaped pulse, so it is bipolar. After
-150 fC it undershoots by about a third of its peak, and a 20 fC hit 80 ns after a 150 fC hit still
-gives its own output pulse at every corner and at 0, 56 and 100 pF. A unipolar pulse needs the
+150 fC it undershoots by 35.0 to 38.5% of its peak, and a 20 fC hit 80 ns after a 150 fC hit still
+gives its own output pulse at every corner and at 0, 56 and 100 pF (pulse and double_pulse
+benches in CI b6adb99, schematic and extraction). The plot shows the model's and the transistors'
+50 fC pulses from the model bench of the same run. A unipolar pulse needs the
 restorer's range re-planned; it is listed as open.
 
 ## Rate
 
 The rate scan drives seeded Poisson trains of 50 fC hits at 56 pF on the model, with the
 threshold at 5 fC, and counts over at least 1000 hits once the restorer has settled
-(`make ratescan`). The efficiency is output pulses over hits. It is 0.999 at 100 kHz and falls to
+(`make ratescan` on 53b62ce, model, as every figure of this section). The efficiency is output
+pulses over hits. It is 0.999 at 100 kHz and falls to
 0.77 to 0.82 at 10 MHz, because hits closer than the output pulse's width merge into one pulse.
 In a check at tt and 1 MHz, every missed hit came 4 to 24 ns after the one before, and no hit gave
 two pulses. The baseline, sampled where no hit came in the 400 ns before, moves by at
@@ -196,7 +203,7 @@ up to 1 MHz.
 The tester finds the trim code once, at 27 C and 1.2 V, with the channel's own recorded 50 fC pulse
 scaled to 5 fC, and the code is then held at the corner's temperature and supply. The histograms
 show the threshold's distance from 5 fC for 40 mismatch samples at each corner, before trim (at
-code 16) and after.
+code 16) and after, from the trim bench in CI b6adb99 (schematic and extraction).
 
 ## Start-up
 

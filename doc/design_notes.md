@@ -102,6 +102,8 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **The model's peak read 0.3% high.** The pad swings some 70 µV for 50 fC, and the input state held the same few microvolts, against ngspice's 1 µV voltage tolerance; with reltol at 1e-4 the model's 50 fC peak read 149.35 mV against 148.92 mV converged (rate scan's side run, tt). The input state is scaled by 1000, the model's decks set vntol to 1 nV, and the model bench's pulse deck runs at reltol 1e-6, which costs under a second.
 
+**Garbled figures read as missing.** The project's log reader skipped a line such as `enc_e = nan`, so a garbled figure was reported as never printed, and two scripts of this issue (the datasheet's tables and the trim plot) each grew their own parser to catch it (found on reading the change). The reader now keeps such a value as not a number, which `figure` refuses by name, and both scripts use it.
+
 **The fits took garbled records.** The tests of readout/model_fit.py found that NaN times, falling times, unequal lengths, a missing record and an unclipped burst went through or raised other errors than MeasurementError. Every fit and measurement now checks its record first.
 
 **A 1 ms scan ran out of memory.** The zero-charge scan kept every vector of a 1 ms run at 1 ns steps, and of the runs before it, and one process grew to 8.3 GB before the kernel stopped it (scurves, first run). Each scan run now saves only the comparators' outputs and the shaped signal, and frees the last run's plots and circuit first.
