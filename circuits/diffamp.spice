@@ -15,19 +15,21 @@ xm1 outn inp sp vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.02p as=2.04p pd=6.68u ps=
 xm2 outp inn sn vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ narrow, so a high Vgs keeps the drains saturated at ff_hot
 
 * Set the second pole and zero
-xr1 sp sn vss rppd w=1u l=104u b=0 $ DC degeneration, zero at 40 ns with c1
-xr2 sp zero vss rppd w=1u l=7.513u b=0 $ pole at 8 ns with c1 and 2/gm
-xc1 zero sn cap_cmim w=36.46u l=36.46u $ zero at 40 ns
+* The long pair of the two. Its zero cancels the chamber tail's slow part, so its DC gain is high
+* and sets the restorer's loop gain.
+xr1 sp sn vss rppd w=1u l=56.1u b=0 $ 14.5 kOhm DC degeneration, about 2.9 times 2/gm with the pair's output resistance
+xr2 sp zero vss rppd w=1u l=34.1u b=0 $ 8.8 kOhm, sets the zero-to-pole ratio near 1.7
+xc1 zero sn cap_cmim w=132u l=132u $ 26 pF, zero at 550 ns and pole at 330 ns
 
 * Load the outputs
 xmloadp outp pbias vdd vdd sg13_lv_pmos w=140u l=1u ng=14 ad=23.8p as=27.2p pd=144.8u ps=165.4u $ 70 uA, most of the tail current
 xmloadn outn pbias vdd vdd sg13_lv_pmos w=140u l=1u ng=14 ad=23.8p as=27.2p pd=144.8u ps=165.4u $ 70 uA, most of the tail current
-xrtopp vdd outp vss rppd w=1u l=149.4u b=0 $ divider sets the common mode
-xrbotp outp vss vss rppd w=1u l=210.8u b=0 $ divider sets the common mode
-xrtopn vdd outn vss rppd w=1u l=149.4u b=0 $ divider sets the common mode
-xrbotn outn vss vss rppd w=1u l=210.8u b=0 $ divider sets the common mode
-xcoutp outp vss cap_cmim w=8.105u l=8.105u $ output pole, 8.6 ns with the loads
-xcoutn outn vss cap_cmim w=8.105u l=8.105u $ output pole, 8.6 ns with the loads
+xrtopp vdd outp vss rppd w=1u l=137.5u b=0 $ divider sets the common mode at 0.71 vdd, 25 kOhm
+xrbotp outp vss vss rppd w=1u l=333.8u b=0 $ divider sets the common mode at 0.71 vdd, 25 kOhm
+xrtopn vdd outn vss rppd w=1u l=137.5u b=0 $ as xrtopp
+xrbotn outn vss vss rppd w=1u l=333.8u b=0 $ as xrbotp
+xcoutp outp vss cap_cmim w=5u l=5u $ output pole, 4.7 ns with the discriminator's input
+xcoutn outn vss cap_cmim w=5u l=5u $ as xcoutp
 
 * Estimate wire loads
 Cwire_outp outp vss 10f

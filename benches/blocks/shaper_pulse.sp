@@ -101,8 +101,13 @@ let tailabs = abs(signal)
 meas tran tailmax max tailabs from=300n to=1.1u
 let residual_pct = 100*tailmax/peak
 
+* Measure the undershoot 40 to 120 ns after the start
+let dip = 1
+meas tran dip min signal from=140n to=220n
+let undershoot_pct = 50*(abs(dip) - dip)/peak
+
 * Fail on a measure that found no event
-if peak < 1e-3 or tpeak < 100e-9 or tpeak > 300e-9 or tup < 100e-9 or tdown <= tup or tailmax < 0
+if peak < 1e-3 or tpeak < 100e-9 or tpeak > 300e-9 or tup < 100e-9 or tdown <= tup or tailmax < 0 or dip >= 1
   echo "error: a measure found no event"
   quit 1
 end
@@ -112,5 +117,6 @@ echo "gain_mv_per_fc = $&gain_mv_per_fc"
 echo "peaking_ns = $&peaking_ns"
 echo "width_ns = $&width_ns"
 echo "residual_pct = $&residual_pct"
+echo "undershoot_pct = $&undershoot_pct"
 .endc
 .end
