@@ -12,14 +12,17 @@ vsupply vdd 0 pwl(0 {vdd*(1 - rampup)} 1u {vdd})
 xdetector in 0 chamber charge={calibrate*50e-15 + (1 - calibrate)*20e-15} capacitance={cdet} start={calibrate*200n + (1 - calibrate)*1050u}
 
 .control
-save v(out_buffered) v(xchannel.amplifiedp) v(xchannel.amplifiedn) v(xchannel.xblr.hold) v(xchannel.xblr.vref)
+save v(out_buffered) v(xchannel.amplifiedp) v(xchannel.amplifiedn) v(xchannel.xblr.xstages.holdp) v(xchannel.xblr.xstages.holdn) v(xchannel.xblr.xstages.target)
 
 * Find the closed-loop operating point of this sample
 op
 let final_baseline_mv = 1000*(v(xchannel.amplifiedp) - v(xchannel.amplifiedn))
-let final_hold_v = v(xchannel.xblr.hold)
-let final_vref_v = v(xchannel.xblr.vref)
-print final_baseline_mv final_hold_v final_vref_v
+let final_holdp_v = v(xchannel.xblr.xstages.holdp)
+let final_holdn_v = v(xchannel.xblr.xstages.holdn)
+let final_hold_difference_v = final_holdp_v - final_holdn_v
+let final_hold_mean_v = (final_holdp_v + final_holdn_v)/2
+let final_hold_target_v = v(xchannel.xblr.xstages.target)
+print final_baseline_mv final_holdp_v final_holdn_v final_hold_difference_v final_hold_mean_v final_hold_target_v
 
 * Calibrate gain and threshold at 50 fC
 tran 0.2n 1.2u 0 1n

@@ -4,8 +4,8 @@
 * Convert preamplifier currents
 xrconvp vdd inp vss rppd w=2u l=124.3u b=0 $ 16 kOhm converter, 0.4 V at 25 uA
 xrconvn vdd inn vss rppd w=2u l=124.3u b=0 $ 16 kOhm converter, 0.4 V at 25 uA
-xcinp inp vdd cap_cmim w=28.7u l=28.7u $ slow input pole, 23 ns with the converter and the gates
-xcinn inn vdd cap_cmim w=28.7u l=28.7u $ slow input pole, 23 ns with the converter and the gates
+xcinp inp vdd cap_cmim w=27.85u l=27.85u $ slow input pole, 23 ns with the converter and the gates
+xcinn inn vdd cap_cmim w=27.85u l=27.85u $ slow input pole, 23 ns with the converter and the gates
 
 * Mirror the bias pin
 xmrefcas ibias vcas nref vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ matches the tail drain voltage
@@ -49,9 +49,9 @@ xmcasn outn casgate dn vss sg13_lv_nmos w=64u l=0.5u ng=8 ad=10.88p as=13.6p pd=
 
 * Cancel the ion tail
 * The short pair of the two: it cancels the tail's fast part, and the differential amplifier's pair the slow part.
-xr1 sp sn vss rppd w=1u l=76.7u b=0 $ 20 kOhm DC degeneration, zero at 62 ns with c1
+xr1 sp sn vss rppd w=1u l=79.85u b=0 $ 21 kOhm DC degeneration, zero at 62 ns with c1
 xr2 sp zero vss rppd w=1u l=1u b=0 $ short, so the pole is c1 times 2/gm, 4 ns
-xc1 zero sn cap_cmim w=44.7u l=44.7u $ 3 pF, as large as the 4 ns pole allows, for gain
+xc1 zero sn cap_cmim w=43.57u l=43.57u $ 2.8 pF, as large as the 4 ns pole allows, for gain
 
 * Load the outputs
 xmloadp outp pbias vdd vdd sg13_lv_pmos w=50u l=2u ng=20 ad=8.5p as=9.35p pd=56.8u ps=67.5u $ supplies the tail current; small, for a fast output

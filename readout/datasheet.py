@@ -296,7 +296,7 @@ def main(argv=None):
     if not path.is_file():
         raise MeasurementError(f"{args.datasheet} is missing")
     document = path.read_text()
-    note = f"<!-- Written by {SCRIPT} from {args.signoff} ({args.run}) and the records in doc/; edit the script, not the table -->"
+    note = f"<!-- Written by {SCRIPT} from the sign-off run of {args.run} and the records in doc/; edit the script, not the table -->"
     for name, text in tables(sources).items():
         begin, end = BEGIN.format(name), END.format(name)
         if begin not in document or end not in document or document.index(begin) > document.index(end):

@@ -17,10 +17,10 @@ HIT = 200e-9
 STEP = 20e-6
 
 # Bands of the fits: the preamplifier's up to where the shaper has cut the signal by 20 dB, the
-# others to where the chain has fallen some 40 dB
+# others to 150 MHz, above which the cascoded shaper's own parasitic poles leave the fitted form
 PREAMP_BAND = (100e3, 60e6)
-SHAPER_BAND = (10e3, 300e6)
-DIFFAMP_BAND = (10e3, 300e6)
+SHAPER_BAND = (10e3, 150e6)
+DIFFAMP_BAND = (10e3, 150e6)
 IMPEDANCE_AT = 1e6
 INDUCTANCE_AT = 30e6
 

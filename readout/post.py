@@ -16,8 +16,11 @@ STARTUP_LIMIT = 1000e-6
 STARTUP_READY = 10e-6
 SETTLE_BAND_FC = 0.5
 
-# Restorer output stage: linear while hold stays this close to vref
+# Restorer third stage: linear while the hold nodes stay this close to each other
 HOLD_LINEAR_V = 0.15
+
+# Restorer common-mode loop: locked while the hold nodes' mean stays this close to its target
+HOLD_COMMON_V = 0.1
 
 
 def folder():
@@ -93,10 +96,15 @@ def startup(place):
     values = read_figures(place / "run.log")
     final = figure(values, "final_baseline_mv")
     gain = figure(values, "gain_mv_per_fc")
-    hold, reference = figure(values, "final_hold_v"), figure(values, "final_vref_v")
+    hold_difference = figure(values, "final_hold_difference_v")
+    hold_mean, hold_target = figure(values, "final_hold_mean_v"), figure(values, "final_hold_target_v")
     # Take the final value only from a restorer in its linear range
-    if abs(hold - reference) > HOLD_LINEAR_V:
-        raise MeasurementError(f"the restorer's operating point is out of its linear range (hold - vref = {hold - reference:+.3f} V)")
+    if abs(hold_difference) > HOLD_LINEAR_V:
+        raise MeasurementError("the restorer's operating point is out of its linear range "
+                               f"(holdp - holdn = {hold_difference:+.3f} V)")
+    if abs(hold_mean - hold_target) > HOLD_COMMON_V:
+        raise MeasurementError("the restorer's common-mode loop is not locked "
+                               f"(hold mean - target = {hold_mean - hold_target:+.3f} V)")
     if gain <= 0:
         raise MeasurementError(f"the gain {gain} mV/fC is not positive")
     time, (output, difference) = read_wrdata(place / "startup_out.txt", 2)

@@ -351,7 +351,7 @@ def test_main_replaces_the_tables_only(document, capsys):
     path, seen = document
     datasheet.main(["--signoff", "build/signoff", "--run", "CI 1a2b3c4"])
     text = path.read_text()
-    note = ("<!-- Written by readout/datasheet.py from build/signoff (CI 1a2b3c4) and the records in doc/; "
+    note = ("<!-- Written by readout/datasheet.py from the sign-off run of CI 1a2b3c4 and the records in doc/; "
             "edit the script, not the table -->")
     assert text == ("# Channel\n\nIntroduction.\n\n"
                     + marked("characteristics", note + "\n\n" + "\n".join(TABLES["characteristics"]) + "\n")
@@ -363,6 +363,12 @@ def test_main_replaces_the_tables_only(document, capsys):
     out = capsys.readouterr().out
     assert "table characteristics, 1 rows" in out
     assert "table model, 2 rows" in out
+
+
+def test_main_names_no_folder_of_the_machine(document):
+    path, _ = document
+    datasheet.main(["--signoff", "/tmp/clean/build/signoff", "--run", "CI 1a2b3c4"])
+    assert "/tmp" not in path.read_text()
 
 
 def test_main_twice_gives_the_same_datasheet(document):

@@ -61,13 +61,16 @@ def test_hit_counts(place, capsys, edges, expected):
 
 
 # Settle the start-up baseline
-def startup_case(place, tau, hold=0.70, final_mv=2.0, early=()):
+def startup_case(place, tau, difference=0.02, mean=0.69, final_mv=2.0, early=(), leave_out=None):
     time = np.linspace(0, 1.1e-3, 11001)
-    difference = (final_mv - 100.0 * np.exp(-time / tau)) / 1000
+    shaped = (final_mv - 100.0 * np.exp(-time / tau)) / 1000
     output = logic(time, list(early) + [(1.0501e-3, 1.0502e-3 + 25e-9)])
-    write(place / "startup_out.txt", time, output, difference)
-    (place / "run.log").write_text(f"final_baseline_mv = {final_mv}\ngain_mv_per_fc = 3.2\n"
-                                   f"final_hold_v = {hold}\nfinal_vref_v = 0.70\n")
+    write(place / "startup_out.txt", time, output, shaped)
+    figures = {"final_baseline_mv": final_mv, "gain_mv_per_fc": 3.2,
+               "final_holdp_v": mean + difference / 2, "final_holdn_v": mean - difference / 2,
+               "final_hold_difference_v": difference, "final_hold_mean_v": mean, "final_hold_target_v": 0.70}
+    figures.pop(leave_out, None)
+    (place / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
 
 
 def test_startup_settles(place, capsys):
@@ -94,15 +97,40 @@ def test_startup_slow_restorer_fails(place):
         post.startup(place)
 
 
-def test_startup_out_of_range_fails(place):
-    startup_case(place, 100e-6, hold=0.95)
+# Judge the restorer's final state
+@pytest.mark.parametrize("difference, mean", [(0.14, 0.70), (-0.14, 0.70), (0.0, 0.79), (0.0, 0.61)])
+def test_startup_inside_the_hold_ranges_passes(place, capsys, difference, mean):
+    startup_case(place, 100e-6, difference=difference, mean=mean)
+    post.startup(place)
+    assert "pulses = 1" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("difference", [0.16, -0.16, 0.3, -0.3])
+def test_startup_hold_difference_out_of_range_fails(place, difference):
+    startup_case(place, 100e-6, difference=difference)
     with pytest.raises(MeasurementError, match="linear range"):
         post.startup(place)
 
 
-def test_startup_missing_figure_fails(place):
+@pytest.mark.parametrize("mean", [0.81, 0.59, 1.1, 0.0])
+def test_startup_hold_mean_off_target_fails(place, mean):
+    startup_case(place, 100e-6, mean=mean)
+    with pytest.raises(MeasurementError, match="not locked"):
+        post.startup(place)
+
+
+@pytest.mark.parametrize("name", ["final_baseline_mv", "gain_mv_per_fc", "final_hold_difference_v",
+                                  "final_hold_mean_v", "final_hold_target_v"])
+def test_startup_missing_figure_fails(place, name):
+    startup_case(place, 100e-6, leave_out=name)
+    with pytest.raises(MeasurementError):
+        post.startup(place)
+
+
+def test_startup_garbled_figure_fails(place):
     startup_case(place, 100e-6)
-    (place / "run.log").write_text("final_baseline_mv = 2\n")
+    text = (place / "run.log").read_text().replace("final_hold_difference_v = 0.02", "final_hold_difference_v = nan")
+    (place / "run.log").write_text(text)
     with pytest.raises(MeasurementError):
         post.startup(place)
 

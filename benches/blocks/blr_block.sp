@@ -29,12 +29,15 @@ cdiscn outn 0 100f
 
 .options method=gear reltol=1e-4
 .control
-save v(outp) v(outn) v(xblr.hold) v(xblr.vref) v(shp) v(shn)
+save v(outp) v(outn) v(xblr.xstages.holdp) v(xblr.xstages.holdn) v(xblr.xstages.target) v(shp) v(shn)
 op
 let base_mv = 1000*(v(outp) - v(outn))
-let hold_minus_vref_mv = 1000*(v(xblr.hold) - v(xblr.vref))
+let hold_difference_mv = 1000*(v(xblr.xstages.holdp) - v(xblr.xstages.holdn))
+let hold_mean_v = (v(xblr.xstages.holdp) + v(xblr.xstages.holdn))/2
+let hold_target_v = v(xblr.xstages.target)
+let correction_ua = 1e6*(@n.xblr.xstages.xin3n.nsg13_lv_nmos[ids] - @n.xblr.xstages.xin3p.nsg13_lv_nmos[ids])
 let out_cm_v = (v(outp) + v(outn))/2
-print base_mv hold_minus_vref_mv out_cm_v
+print base_mv hold_difference_mv hold_mean_v hold_target_v correction_ua out_cm_v
 if stepping = 1
   tran 50n 600u 0 50n
   let difference = 1000*(v(outp) - v(outn))
