@@ -1,7 +1,7 @@
 Discriminator trip bench
 .include benches/reference.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param charge=20 threshold_charge=5 gain=3.2m peaking=14n start=100n
+.param charge=20 threshold_charge=5 gain=3.0m peaking=13.7n start=100n
 .csparam start_s={start}
 .options method=gear reltol=1e-4
 
@@ -17,12 +17,13 @@ rthp threshold_p vth_p 200
 rthn threshold_n vth_n 200
 
 * Drive a shaped pulse through the differential amplifier's output resistance
-* The shape is a CR-RC2 pulse that peaks 14 ns after its start, as the channel's does at 56 pF.
+* The shape is a CR-RC2 pulse that peaks 13.7 ns after its start, as the channel's does at 56 pF and tt,
+* on the differential amplifier's common mode of 0.71 of vdd.
 bshape shape 0 v = time > {start} ? pow((time - {start})/{peaking}, 2)*exp(2*(1 - (time - {start})/{peaking})) : 0
-bsourcep rawp 0 v = 0.78 + {charge*gain/2}*v(shape)
-bsourcen rawn 0 v = 0.78 - {charge*gain/2}*v(shape)
-rdrivep rawp inp 18k
-rdriven rawn inn 18k
+bsourcep rawp 0 v = {0.71*vdd} + {charge*gain/2}*v(shape)
+bsourcen rawn 0 v = {0.71*vdd} - {charge*gain/2}*v(shape)
+rdrivep rawp inp 16.5k
+rdriven rawn inn 16.5k
 csensep inp 0 20f
 csensen inn 0 20f
 

@@ -33,18 +33,22 @@ xrthn thn trimn vss rppd w=2u l=27.6u b=0 $ as xrthp
 xrscale trimp trimn vss rppd w=1u l=58.7u b=0 $ about 15.2 kOhm: 2*R/(2*R + Rscale) = 0.32
 
 * Resistive loads
-xloada vdd sum_a vss rppd w=2u l=77u b=0 $ 10 kOhm: 0.4 V drop at 40 uA, wide for matching
-xloadb vdd sum_b vss rppd w=2u l=77u b=0 $ as xloada
+* The input pair's source follows the differential amplifier's common mode, 0.71 of vdd, so at
+* 1.14 V the pair's drain-source voltage is smallest. At ff, 85 C with wcs passives the pair
+* stays saturated up to a common mode of 0.90 V on these loads; on 10 kOhm it left saturation at
+* 0.80 V, and one trim sample's threshold moved by 0.9 fC from its 27 C trim.
+xloada vdd sum_a vss rppd w=2u l=61.6u b=0 $ 8 kOhm, wide for matching
+xloadb vdd sum_b vss rppd w=2u l=61.6u b=0 $ as xloada
 
 * Second stage
 xsecondtail tail_second ibias vss vss sg13_lv_nmos w=64u l=2u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ 80 uA; stage two slews from its idle rail to the trip, which sets the overdrive a short pulse needs
 xseconda mirror sum_a tail_second vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 16 um2 so its offset, divided by the first gain, stays small; short for speed
 xsecondb second sum_b tail_second vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xseconda
-xmirrord mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ short for a small load on the second stage
-xmirroro second mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as xmirrord
+xmirrord mirror mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ wide, so the mirror node sits high enough for the pair below it at ff with the loads' smaller drop
+xmirroro second mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xmirrord
 
 * Third stage
-xthird third second vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ copy of a mirror device at its current, so it trips with stage two balanced
+xthird third second vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ copy of a mirror device at its current, so it trips with stage two balanced
 xthirdsink third ibias vss vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 40 uA, the current of one mirror device
 
 * Output inverters
@@ -60,10 +64,11 @@ xkeepn third active_n vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051
 xkeepp third active_n vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, a twentieth of the 40 uA sink
 
 * Hysteresis pair, cross-coupled on the loads
-* Its loop gain gm*R stays just below one at every corner (highest at ss_cold), so it multiplies
-* the first stage's gain near the trip and the output snaps cleanly on a slow input, with no
-* latching. A latching pair moved the rising trip by up to 0.9 mV between the 27 C trim and
-* 85 C, and a latch switched on by the output chattered on a slowly decaying baseline.
-xhysta sum_a sum_b tail_hysteresis vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 16 um2 for matching; short and wide for gm at 3.5 uA
+* Its loop gain gm*R at the trip is 0.30 at ff_hot to 0.46 at ss_cold, or 0.25 to 0.37 with the
+* pairs' output conductance beside the loads, so it raises the first stage's gain near the trip
+* 1.3 to 1.6 times and the output snaps cleanly on a slow input, with no latching. A latching
+* pair moved the rising trip by up to 0.9 mV between the 27 C trim and 85 C, and a latch
+* switched on by the output chattered on a slowly decaying baseline.
+xhysta sum_a sum_b tail_hysteresis vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 16 um2 for matching; short and wide for gm at 1.5 uA
 xhystb sum_b sum_a tail_hysteresis vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as xhysta
 .ends discriminator

@@ -587,32 +587,34 @@ def draw_discriminator(layout):
     cell = layout.create_cell("discriminator")
     lanes = Lanes(cell, 0.8)
 
-    # Tie the n-well to vdd
+    # Draw the PMOS mirror and third stage, the mirror's two devices in the order A B B A
     well_top = 6.3
-    tap(cell, "ntap1", 12.6, 0.8, 41.0, 1.8)
-    via(cell, 12.9, 1.3)
-    lanes.reach("vdd", 12.9, 1.3)
-
-    # Draw the PMOS mirror and third stage
-    pmos = Row(cell, "pmos", 13.0, well_top - 4.0, 4.0, 0.5, ["second"] * 2 + ["mirror"] * 4,
-               ["vdd", "third", "vdd", "mirror", "vdd", "second", "vdd"],
+    pmos = Row(cell, "pmos", 13.0, well_top - 4.0, 4.0, 0.5, ["second"] * 4 + ["mirror"] * 8,
+               ["vdd", "third", "vdd", "third", "vdd", "mirror", "vdd", "second", "vdd", "second", "vdd", "mirror",
+                "vdd"],
                {"third": 1.4, "second": 2.2, "mirror": 3.0}, rail=1.8)
     for net in ("mirror", "second", "third"):
         lanes.take(pmos, net)
     levels = {"third": well_top - 2.6, "active_n": well_top - 3.3}
+    logic_x = pmos.device.activ.right + 1.92
+
+    # Tie the n-well to vdd
+    tap(cell, "ntap1", 12.6, 0.8, logic_x + 20.5, 1.8)
+    via(cell, 12.9, 1.3)
+    lanes.reach("vdd", 12.9, 1.3)
 
     # Draw the inverters
     middle = well_top + 0.35
     logic_rail = 9.8
     pins = {}
-    for name, x, widths in [("a", 20.5, ("2u", "1u")), ("o", 23.5, ("2u", "1u"))]:
+    for name, x, widths in [("a", logic_x, ("2u", "1u")), ("o", logic_x + 3.0, ("2u", "1u"))]:
         p, n, pins[name + "_in"], pins[name + "_out"] = draw_inverter(cell, x, well_top - float(widths[0][:-1]), widths)
         box(cell, "Metal1", p.strips[1].left, 1.8, p.strips[1].right, p.bottom)
         box(cell, "Metal1", n.strips[1].left, n.top, n.strips[1].right, logic_rail)
     label(cell, "Metal2", "out", *pins["o_out"])
 
     # Draw the keeper
-    keeper_x = 29.5
+    keeper_x = logic_x + 9.0
     keeper_p = Device(cell, "pmos", keeper_x, well_top - 0.3, w="0.15u", l="10u", ng=1)
     Device(cell, "nmos", keeper_x, well_top + 0.7, w="0.15u", l="10u", ng=1)
     box(cell, "GatPoly", keeper_x + 2.0, well_top, keeper_x + 2.5, well_top + 0.7)
@@ -711,7 +713,7 @@ def draw_discriminator(layout):
 
     # Lay the loads along the top
     load_y = y + 1.5
-    heads, dummies = resistor_pair(cell, ROWS_X, load_y, 38.5, turned=True)
+    heads, dummies = resistor_pair(cell, ROWS_X, load_y, 30.8, turned=True)
     for head, net in zip(heads, ["vdd", "sum_b", "vdd", "sum_a"]):
         x, y = head.center().x, head.center().y
         via(cell, x, y)

@@ -20,9 +20,9 @@ RECORD = HIT + AFTER + 10e-9
 DETECTOR_PF = 56.0
 TRIM_TEMP, TRIM_VDD = 27.0, 1.2
 
-# The diffamp's output resistance, seen by the search instance's inputs: its 40 and 56 kOhm
-# dividers in parallel with its load and pair devices
-DRIVE_OHM = 18000.0
+# The diffamp's output resistance at 1 MHz, seen by the search instance's inputs: 15.5 kOhm
+# at ff_hot to 17.4 kOhm at ss_cold, 16.6 kOhm at tt (diffamp alone, inputs at 0.71 of vdd)
+DRIVE_OHM = 16500.0
 
 
 def environment(name):
