@@ -174,9 +174,11 @@ def tables(sources):
     add(line("Output pulse width", "150 fC, 0 to 100 pF", sources.values("channel", "pulse_width"),
              "ns", "at most 80", channel, run, 1))
     add(line("Undershoot after the pulse, share of its peak", "150 fC, 0 to 100 pF",
-             sources.logged("channel", "pulse", "undershoot_pct", "qin_1.5e-13"), "%", "", channel, run, 1))
-    add(line("Output pulses for 150 fC, then 20 fC 80 ns later", "0, 56 and 100 pF",
-             sources.values("channel", "double_pulse"), "", "2", channel, run, 0))
+             sources.values("channel", "unipolar_pulse"), "%", "at most 10 (project)", channel, run, 1))
+    for spacing, row, limit in ((80, "double_pulse", "2 (project)"), (60, "double_pulse_60", "2 (project)"),
+                                (50, "double_pulse_50", "2 (project, stretch)")):
+        add(line(f"Output pulses for 150 fC, then 20 fC {spacing} ns later", "0, 56 and 100 pF",
+                 sources.values("channel", row), "", limit, channel, run, 0))
 
     # Noise
     add(line("ENC, delta charge", "56 pF", sources.values("channel", "enc"), "e rms", "at most 5000 (stretch 3500)",
@@ -230,6 +232,8 @@ def tables(sources):
                  "degree", "at least 45", "schematic", run, 1))
     add(line("Restorer loop phase margin, differential mode", "56 pF", sources.values("channel", "blr_phase_margin"),
              "degree", "at least 60", "schematic", run, 1))
+    add(line("Restorer common-mode loop phase margin", "56 pF", sources.values("channel", "blr_common_margin"),
+             "degree", "at least 60 (project)", "schematic", run, 1))
     add(line("Start-up, baseline within 0.5 fC of its final value", "5 mismatch samples",
              sources.values("channel", "startup_settle"), "µs", "at most 1000", channel, run, 0))
     add(line("Output pulses for 20 fC after start-up", "5 mismatch samples", sources.values("channel", "startup_hit"),

@@ -3,9 +3,12 @@
 One readout channel for a multiwire proportional chamber on IHP SG13G2 at 1.2 V. A regulated
 common-gate preamplifier takes the anode-wire current at low impedance, a second one on a dummy
 input gives the reference side, and a pseudo-differential shaper and differential amplifier form
-the pulse. A non-linear baseline restorer integrates small drifts away while its first stage clips
-on real pulses. The pulse is bipolar: after 150 fC it undershoots by about a third of its peak, and a
-20 fC hit 80 ns after a 150 fC hit still gives its own pulse. A discriminator with input,
+the pulse. The shaper's pole-zero pair cancels the fast part of the chamber's ion tail and the
+differential amplifier's pair its slow part, so the pulse is unipolar. A non-linear baseline
+restorer of three differential stages integrates small drifts away: a first stage that clips on
+real pulses, a differential integrator on two hold nodes whose mean a common-mode loop holds, and
+a degenerated transconductor that returns a correction current for the hold nodes' difference to
+the shaper's outputs. A discriminator with input,
 threshold and cross-coupled pairs gives a CMOS pulse, and a 5-bit current-steering DAC trims its
 offset once in production. The channel is designed for 5000 e rms at 56 pF of detector capacitance.
 
@@ -173,7 +176,7 @@ from the vdd source, so the power figure counts them.
 The tester procedure is `readout/tester.py`, and `readout/trim_bench.py` runs it on transistors as
 the `trim` bench. For each mismatch sample it records the channel's 50 fC pulse at the discriminator
 input, with its baseline, at 27 C and 1.2 V and at the corner. A second discriminator and DAC of the
-same sample, driven through 18 kΩ (the differential amplifier's output resistance) by that pulse
+same sample, driven through 16.5 kΩ (the differential amplifier's output resistance) by that pulse
 scaled to the test charge, is then searched: codes 0 and 31 must bracket the 5 fC threshold, the
 range ends are measured at 12 fC, and a binary search finds the code. The code is held and the
 threshold is measured again at the corner's temperature and supply.

@@ -35,8 +35,9 @@ which calls `python3 -m readout.crossings`. For each bench and crossing it runs 
 | A | 2a7ab14 | 2026-12-22 | `python3 -m readout.crossings` | 23 of 24 runs gave their figures. Startup at ff_low_hot_bcs failed (sample 1). |
 | B | 608f14d | 2026-12-23 | `python3 -m readout.crossings` | 20 of 24 runs gave their figures. Startup failed at every crossing (2, 4, 4 and 2 of 5 samples). |
 | C | 69b41cc, 35afc85 | 2026-12-23 | `python3 -m readout.crossings --bench discriminator_trip` at 69b41cc, `--bench startup` at 35afc85 | 8 of 8 runs gave their figures. Every startup sample settles and gives one pulse, with no chatter. |
+| D | 3babe3b | 2026-12-23 | `python3 -m readout.crossings --bench shaper_pulse,blr_block,startup`; `signoff sim crossings/channel.toml trim --corner CROSSING --samples 40 --seed 1` at the three hot crossings; `signoff sim crossings/channel.toml rate` at ss_cold_bcs and ss_low_hot_wcs; `blr_block --at offset=-3e-6,3e-6 --at step=0` at ff_low_hot_wcs, ss_low_hot_wcs and ff_hot | 12 of 12 block runs, 3 trim runs, 2 rate runs and 3 restorer operating points gave their figures. Every startup sample settles, within 886.7 µs, and gives one pulse. |
 
-Both runs were made in a clean export of the commit with the work tree's `crossings/channel.toml` and `readout/crossings.py`, because the work tree held uncommitted edits of other blocks at the time. Run A has the first discriminator, whose hysteresis is steered from the output. Run B has the discriminator with the cross-coupled hysteresis pair on the input stage's loads and the trim DAC with its centring units split. The preamplifier, shaper, restorer and balance benches printed the same figures in both runs.
+Run D was made in a clean worktree of 3babe3b, which has the unipolar pulse shape, the three-stage restorer and the discriminator with 8 kΩ loads (E9 of the design review). Runs A and B were made in a clean export of the commit with the work tree's `crossings/channel.toml` and `readout/crossings.py`, because the work tree held uncommitted edits of other blocks at the time. Run A has the first discriminator, whose hysteresis is steered from the output. Run B has the discriminator with the cross-coupled hysteresis pair on the input stage's loads and the trim DAC with its centring units split. The preamplifier, shaper, restorer and balance benches printed the same figures in both runs.
 
 ## Results by block
 
@@ -51,6 +52,11 @@ Both runs were made in a clean export of the commit with the work tree's `crossi
 | Whole channel start-up, run B | no | 12 of 20 samples fail (below). |
 | Discriminator and trim DAC, run C | yes | one pulse for each shaped pulse, two ramp edges, monotonic code sweep (DNL within ±0.06 LSB). The cross-coupled pair runs below latching, so the hysteresis is 0.02 to 0.06 mV. |
 | Whole channel start-up, run C | yes | all 20 samples settle in 326 to 934 µs, give one pulse for the 20 fC hit, and their output does not rise while the baseline settles. |
+| Shaper and differential amplifier, run D | yes | peaking 10.5 to 13.5 ns, width 29.0 to 38.4 ns, undershoot 5.9 to 6.7% of the peak (the plan's 6% is passed at three crossings; this bench's chamber-pulse stand-in is not the pulse bench's). The tail residual is 0.076 to 0.102%, above the plan's 0.1% at ff_low_hot_bcs (listed as tail_residual_crossings). The differential amplifier's DC gain is 2.07 to 2.19. |
+| Baseline restorer, run D | yes | τ is 109.5 µs at ss_cold_bcs, 130.0 µs at ff_low_hot_bcs, 150.2 µs at ff_low_hot_wcs and 201.2 µs at ss_low_hot_wcs, against 60 to 130 µs at the sign-off corners. For ±3 µA of imbalance at the preamplifier outputs the restorer returns 3.7 to 4.0 µA and the baseline stays within 0.40 mV, with the hold nodes 0.29 to 0.38 V apart. |
+| Whole channel start-up, run D | yes | all 20 samples settle in 12 to 887 µs, give one pulse for the 20 fC hit, and do not rise while the baseline settles. The hold nodes end 0.15 V apart at most (0.1475 V, ff_low_hot_wcs), and their mean within 20 mV of its target. |
+| Trim, seed 1, run D | yes | worst trimmed offset 0.491 fC at ff_low_hot_wcs, 0.495 fC at ss_low_hot_wcs and 0.416 fC at ff_low_hot_bcs (40 samples each); E9's sample 10030 reads 0.042 fC. The plan's aim of 0.4 fC is missed at all three (listed as trim_crossings). |
+| Rate, run D | yes | baseline_shift 0.144 to 0.169 fC at ss_cold_bcs and 0.400 to 0.426 fC at ss_low_hot_wcs at 0, 56 and 100 pF, 20 pulses each. |
 
 ## Locked rows at the crossings
 
@@ -59,6 +65,12 @@ Only the startup bench measures locked rows directly. In run A startup_settle an
 The block figures bear on some rows without measuring them. The shaper's peaking time and width lie well inside peaking_time (8 to 20 ns) and pulse_width (80 ns), and the discriminator gives one clean pulse at 20 and 150 fC in both runs. The rows of the whole-channel benches (hit, pulse, noise, rate, preamp_loop, blr_loop and trim) were not run at the crossings, so function_corners, enc, peaking_time, pulse_width, baseline_shift, rate_pulses, the phase margins, trimmed_offset and trim_range are not shown there.
 
 Run C was made on the final discriminator (326ac6d and later, schematics) in the work tree, with no other edits pending in the circuits. In it startup_settle, startup_hit and the project's startup_clean row are met at every crossing. The settle time at ff_low_hot_wcs reaches 933.7 µs (sample 4), 66 µs from the 1 ms limit, which is the smallest margin of the start-up rows anywhere.
+
+In run D the startup rows and startup_clean are met at every crossing, with the longest settle 886.7 µs at ss_low_hot_wcs (sample 4), where τ is longest; at ff_low_hot_wcs it is 702.7 µs, inside the 800 µs aimed at there (E5 of the design review). baseline_shift is met at ss_cold_bcs and ss_low_hot_wcs (at most 0.426 fC), and trimmed_offset and trim_range are met at the three hot crossings on the seed 1 draw, the trimmed offset with a margin of 5 to 17%.
+
+The trimmed offset drifts upwards at the low supply when it is hot: the mean drift from the 27 C trim is +0.22 fC at ff_low_hot_wcs and ss_low_hot_wcs and +0.11 fC at ff_low_hot_bcs, against −0.06 fC at ff_hot (trim bench at ff_hot on 3babe3b, default seeds). For the worst sample at ff_low_hot_wcs (10028, +0.36 fC of drift) the search was re-run at 85 C with the pulse and the discriminator each at 1.14 V or 1.26 V: with the discriminator at 1.26 V the pulse recorded at 1.14 V gives +0.38 fC against +0.19 fC for the pulse recorded at 1.26 V, and the discriminator at 1.14 V adds another 0.11 fC. The channel's gain falls from 2.76 to 2.51 mV/fC between 1.26 and 1.14 V at 85 C in that sample, while every device of the preamplifier, shaper and differential amplifier keeps the same saturation state at both supplies (operating points of that sample, a scratch deck that was not kept). The cause of the gain's fall was not found.
+
+The restorer's τ spreads from 110 to 201 µs over the crossings. A first-stage tail current that rises with temperature would narrow it; it was not tried, because τ is inside 60 to 130 µs at the sign-off corners and every start-up sample at the crossings settles within 887 µs.
 
 ## Start-up failures
 
@@ -346,3 +358,89 @@ Every figure that a run printed is given below, rounded to four significant digi
 | rises_before_hit | 0 | 0 | 0 | 0 |
 | settle_us | 326.2 to 460.4 | 682.6 to 808.7 | 756.6 to 933.7 | 565.4 to 796.5 |
 | threshold_mv | 14.15 to 15 | 11.22 to 11.88 | 12.87 to 14.05 | 14.01 to 15.18 |
+
+### Shaper and differential amplifier (shaper_pulse, run D)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| diffamp_dc_gain | 2.188 | 2.075 | 2.127 | 2.173 |
+| diffamp_ua | 180.4 | 195.8 | 191.9 | 180.7 |
+| gain_mv_per_fc | 3.1 | 2.326 | 2.736 | 2.768 |
+| input_v | 0.7802 | 0.7737 | 0.6925 | 0.6925 |
+| out_cm_v | 0.8218 | 0.7971 | 0.7972 | 0.8091 |
+| peak_mv | 155 | 116.3 | 136.8 | 138.4 |
+| peaking_ns | 10.54 | 11.54 | 13.34 | 13.54 |
+| residual_pct | 0.09765 | 0.1019 | 0.08874 | 0.07612 |
+| shaper_cm_v | 0.7991 | 0.7984 | 0.7953 | 0.7911 |
+| shaper_kohm | 13 | 11.72 | 13.66 | 13.76 |
+| shaper_ua | 249.4 | 253.5 | 247.6 | 243.7 |
+| tdown | 1.31e-07 | 1.336e-07 | 1.405e-07 | 1.407e-07 |
+| tup | 1.02e-07 | 1.021e-07 | 1.024e-07 | 1.024e-07 |
+| undershoot_pct | 6.049 | 5.914 | 6.717 | 6.566 |
+| width_ns | 28.97 | 31.43 | 38.09 | 38.37 |
+
+### Baseline restorer (blr_block, run D)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| base_mv | 6.069e-07 | -9.994e-06 | 4.101e-05 | -8.977e-06 |
+| correction_ua | 2.373e-08 | -4.035e-07 | 1.391e-06 | -2.949e-07 |
+| early_mv | 35.06 | 29.09 | 35.43 | 35.81 |
+| final_mv | -0.2268 | -0.4857 | -0.9693 | -2.843 |
+| hold_difference_mv | -1.602e-06 | 2.968e-05 | -0.0001169 | 2.54e-05 |
+| hold_mean_v | 0.7965 | 0.5435 | 0.5435 | 0.7097 |
+| hold_target_v | 0.7963 | 0.5612 | 0.561 | 0.7136 |
+| late_mv | 14.07 | 13.48 | 18.21 | 21.78 |
+| out_cm_v | 0.822 | 0.7966 | 0.7965 | 0.8094 |
+| tau_us | 109.5 | 130 | 150.2 | 201.2 |
+
+### Baseline restorer, correction range (blr_block operating point, run D)
+
+The imbalance is put on one preamplifier stand-in. 4σ of the standing offset, taken from the hold nodes' difference in the start-up samples (mean +0.084 V and σ 0.039 V over the five samples at ff_low_hot_wcs), reaches about 0.24 V, inside the 0.35 V that ±3 µA needs there.
+
+| Crossing or corner | Imbalance | Correction | Baseline | Hold difference | Hold mean less target |
+|---|---|---|---|---|---|
+| ff_hot | −3 µA | −3.703 µA | +0.297 mV | +290.3 mV | −41.2 mV |
+| ff_hot | +3 µA | +3.834 µA | −0.312 mV | −303.6 mV | −43.6 mV |
+| ff_low_hot_wcs | −3 µA | −3.868 µA | +0.389 mV | +349.0 mV | −39.7 mV |
+| ff_low_hot_wcs | +3 µA | +3.914 µA | −0.396 mV | −354.4 mV | −40.7 mV |
+| ss_low_hot_wcs | −3 µA | −3.897 µA | +0.331 mV | +368.7 mV | −32.1 mV |
+| ss_low_hot_wcs | +3 µA | +3.980 µA | −0.341 mV | −380.7 mV | −35.1 mV |
+
+### Whole channel start-up (startup, run D)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| final_baseline_mv | -2.516 to 2.305 | -2.42 to 2.37 | -2.416 to 2.397 | -2.713 to 2.326 |
+| final_hold_difference_v | -0.009569 to 0.08233 | 0.03407 to 0.1206 | 0.05229 to 0.1475 | 0.01802 to 0.1107 |
+| final_hold_mean_v | 0.7883 to 0.8058 | 0.535 to 0.5545 | 0.5348 to 0.5546 | 0.7017 to 0.7204 |
+| final_hold_target_v | 0.7829 to 0.8022 | 0.5474 to 0.5667 | 0.5473 to 0.5665 | 0.7002 to 0.7189 |
+| final_holdn_v | 0.7557 to 0.8106 | 0.4832 to 0.5337 | 0.4693 to 0.5285 | 0.6546 to 0.7098 |
+| final_holdp_v | 0.7896 to 0.838 | 0.552 to 0.6038 | 0.5647 to 0.6168 | 0.7107 to 0.7653 |
+| gain_mv_per_fc | 2.759 to 3.244 | 1.967 to 2.377 | 2.163 to 2.787 | 2.285 to 2.918 |
+| pulses | 1 | 1 | 1 | 1 |
+| rises_before_hit | 0 | 0 | 0 | 0 |
+| settle_us | 12.33 to 430.4 | 314 to 568.4 | 384 to 702.7 | 357 to 886.7 |
+| threshold_mv | 13.79 to 16.22 | 9.834 to 11.88 | 10.81 to 13.94 | 11.42 to 14.59 |
+
+### Trim, seed 1 (trim, run D)
+
+Forty samples a crossing, extracted discriminator and DAC, `--seed 1`.
+
+| Figure | ff_low_hot_wcs | ss_low_hot_wcs | ff_low_hot_bcs |
+|---|---|---|---|
+| offset_trimmed_fc, worst | 0.4908 (sample 10028) | 0.4952 (sample 10017) | 0.4158 (sample 10008) |
+| offset_trimmed_signed_fc | −0.1641 to 0.4908 | −0.0455 to 0.4952 | −0.2732 to 0.4158 |
+| mean drift from the 27 C trim | +0.217 fC (σ 0.079) | +0.225 fC (σ 0.062) | +0.107 fC (σ 0.074) |
+| trim_range, 3σ share | −0.704 to 0.515 | −0.703 to 0.536 | −0.792 to 0.702 |
+| offset_untrimmed_fc, σ | 0.958 | 0.939 | 1.136 |
+| trim_code | 10 to 22 | 9 to 22 | 7 to 23 |
+| cpu_s | 37.6 to 45.5 | 37.1 to 47.8 | 39.9 to 50.5 |
+
+### Rate (rate, run D)
+
+| Figure | ss_cold_bcs | ss_low_hot_wcs |
+|---|---|---|
+| baseline_shift_fc at 0 / 56 / 100 pF | 0.169 / 0.149 / 0.144 | 0.426 / 0.400 / 0.402 |
+| gain_mv_per_fc at 0 / 56 / 100 pF | 2.981 / 3.087 / 2.991 | 2.574 / 2.680 / 2.627 |
+| pulses | 20 | 20 |

@@ -4,11 +4,14 @@ umbrawire_readout is one readout channel for an anode wire of a multiwire propor
 IHP SG13G2 at 1.2 V. A regulated common-gate preamplifier takes the chamber current at 23 to 28 Ω
 (the model's fit at 1 MHz, CI b6adb99),
 and a second preamplifier on a dummy input gives the reference side of a pseudo-differential
-chain. The shaper converts both currents to a differential voltage and cancels the chamber's ion
-tail with one pole and zero, and the differential amplifier adds gain and a second pole and zero.
-A non-linear baseline restorer senses the differential amplifier's output and returns an
-integrated correction current to the shaper's outputs. Its first stage clips at 55 to 78 mV (the
-model's fit to the transistors, CI b6adb99), so a real pulse feeds it only its clipped area, and the baseline stays put at high rates. A
+chain. The shaper converts both currents to a differential voltage and cancels the fast part of
+the chamber's ion tail with one pole and zero, and the differential amplifier adds gain and a
+second pole and zero that cancel the slow part, so the pulse is unipolar. A non-linear baseline
+restorer of three differential stages senses the differential amplifier's output and returns a
+correction current to the shaper's outputs: a first stage that clips, a differential integrator on
+two hold nodes whose mean a common-mode loop holds, and a degenerated transconductor on the hold
+nodes' difference. Because the first stage clips, a real pulse feeds the integrator only its
+clipped area, and the baseline stays put at high rates (the clip level is in the model table below).A
 discriminator with input, threshold and cross-coupled pairs gives a CMOS pulse, and a 5-bit DAC
 trims its offset once in production.
 
@@ -173,12 +176,12 @@ when the hit arrives.
 
 ![Shaped pulse at the three corners](pulse_corners.png)
 
-The differential amplifier's 40 ns zero differentiates the shaped pulse, so it is bipolar. After
-150 fC it undershoots by 35.0 to 38.5% of its peak, and a 20 fC hit 80 ns after a 150 fC hit still
-gives its own output pulse at every corner and at 0, 56 and 100 pF (pulse and double_pulse
-benches in CI b6adb99, schematic and extraction). The plot shows the model's and the transistors'
-50 fC pulses from the model bench of the same run. A unipolar pulse needs the
-restorer's range re-planned; it is listed as open.
+The shaper's pole and zero (zero near 60 ns, pole near 4 ns) cancel the fast part of the chamber's
+ion tail and the differential amplifier's (zero near 540 ns, pole near 320 ns) its slow part, so
+the pulse returns to the baseline with a small undershoot and no bipolar lobe. The table gives the
+undershoot after 150 fC and the double-pulse resolution at 80 and 60 ns, with 50 ns as a stretch
+(the run that the table names). The plot shows the model's and the transistors' 50 fC pulses from
+the model bench of the same run.
 
 ## Rate
 
@@ -207,7 +210,9 @@ code 16) and after, from the trim bench in CI b6adb99 (schematic and extraction)
 
 ## Start-up
 
-The restorer starts from a zero state when the supply ramps up, slews in clip and then settles.
+The restorer starts from a zero state when the supply ramps up: both hold nodes start at 0 V, two
+matched followers lift them together until their mean nears its target, and the loop then slews in
+clip and settles. The followers are off in operation.
 The baseline is within 0.5 fC of its final value within the start-up time in the table, and the
 output does not fire while it settles. Five mismatch samples are run at each corner, so the
 restorer has a standing offset to pull in.

@@ -2,6 +2,18 @@
 
 Each entry is a design failure met while building the channel: what failed, its cause and its fix. The runs named are block benches under `benches/blocks/`, run with `python3 -m readout.spice`.
 
+## Pulse shape
+
+**The pulse undershot by a third.** The first cut put a 40 ns zero in the differential amplifier, which differentiated the pulse: after 150 fC it undershot by 35.0 to 38.5% of its peak, and a 20 fC hit 40 to 60 ns later gave no pulse (pulse and double_pulse benches, clean-clone CI run of b6adb99). The shaper's pair now cancels the fast part of the chamber's ion tail (zero at 62 ns, pole at 4 ns) and the differential amplifier's pair its slow part (zero at 540 ns, pole at 320 ns). The long pair sits in the differential amplifier because there its high DC gain sets the restorer's loop gain; in the shaper the same pair raised the shaper's DC transresistance some ninefold, and the dummy imbalance alone would have used most of the restorer's range (F1 of the design review).
+
+**No pair set met both plan budgets.** The plan asks for at most 6% undershoot from 40 to 120 ns and a tail residual of 0.07% at tt. A linear fit of the chain at ss_cold and ff_hot with Zin·cdet of 0 to 3.2 ns (scratch scripts, not kept) found no set that met both at every corner, as the plan's own table had warned. The built set keeps the undershoot inside 6% and reads a model tail residual of 0.079% at tt against the 0.1% row (model bench, tt, at 436417b); the 0.07% aim is listed.
+
+**A bare shaper pair could not drive its capacitor.** With the short pole at 4 ns the capacitor is set by 2/gm of the pair, and the uncascoded pair's output resistance was near its load's, which halved its effective transconductance and so the capacitor and the gain that the pole allowed. The pair is cascoded, with the cascode gate a fixed 0.23 V below vdd so the pair keeps its drain voltage over the supply range.
+
+**The cut chamber tail piled up into the baseline.** The bench's chamber current ends at 1 µs, and with the long pair's high DC gain the part of the tail that the shaping leaves piled up over twenty hits. With the first unipolar set the rate bench's baseline_shift at ss_cold rose to 0.50 to 0.53 fC against the 0.5 fC limit (rate bench, ss_cold, 0 to 100 pF, work tree of 436417b before its pulse set). The pair set was re-balanced on a fit of the channel that included the pile-up, and the restorer's floating capacitor grew by 1.2 times for a longer τ. The shift at ss_cold is now 0.44 to 0.46 fC; see the README for the CI figures.
+
+**150 fC compresses by more than 5% at ss_cold.** The differential amplifier's outputs sit at 0.71 of vdd for its pair's headroom, and at 1.14 V and −20 C a 150 fC pulse loses 5.8% of its linear height against 3.5% at tt and 4.4% at ff_hot (pulse bench at 436417b, 150 fC against 3 × 50 fC). The plan lists the linear range when it passes 5%, so it is listed.
+
 ## Baseline restorer
 
 **Integrator leaked through its capacitor.** The first cut held the integrator on a 400 µm² sg13_lv NMOS capacitor. The loop then behaved as a proportional loop, and a 1 µA preamplifier imbalance left an 11 mV baseline error (`blr_block.sp`, tt). The gate of that capacitor leaks 3.8 nA at 0.6 V, a quarter of the first stage's 15 nA. The hold capacitor is now cap_cmim, which does not leak.
@@ -13,6 +25,10 @@ Each entry is a design failure met while building the channel: what failed, its 
 **Start-up crept at the first stage's current.** From a zero state the hold node slewed up at the first stage's 24 nA, and settling took 852 µs at ff_hot (startup bench, seed 3) against the 1 ms limit. A stacked source follower from vref now lifts the hold node at power-up and is off, leaking picoamperes, once the loop is in its linear range. The same sample settles in 611 µs.
 
 **The start-up follower was never off, so the baseline moved after trim.** The follower from vref sat only 0.3 to 0.4 V below the hold node, and at ff_hot its subthreshold current reached 0.5 nA, growing e-fold every 38 mV as hold fell. The first stage carried that current as an offset, so the baseline moved by up to 1.3 mV between 27 C and ff_hot, and one of 40 trimmed samples read 0.64 fC at ff_hot against 0.05 fC at 27 C (trim bench, seed 14). The follower's gate is now a kick node that a sense device, gated by hold, pulls to ground once hold passes a threshold below its operating point, so in operation the follower has its gate 0.5 V below its source. The first sense device of 2 µm² added 0.3 mV of baseline through its gate current, which at 0 V on its channel is about 70 pA/µm² at 27 C, so it is now 0.15 µm by 1.5 µm (restorer op with an injected offset current, ff, no mismatch). The hold node is now lifted less far at ff_hot, and start-up there takes 665 to 787 µs against 559 to 659 µs before (startup bench, five samples).
+
+**A pair on the hold nodes lost their mean.** The first common-mode amplifier had its gates on the two hold nodes. In weak inversion such a pair follows the larger of its gates, not the mean, so for a large correction the loop held the wrong level and the third stage ran out of range on one side. The amplifier now senses the middle of the third stage's degeneration resistors, which follows the mean linearly over the whole correction range.
+
+**The start-up check read nodes that were gone.** The startup bench judged the restorer's linear range from `hold` and `vref`, which the three-stage restorer removes. It now reads the hold nodes' difference (within 0.15 V, the third stage's linear range) and their mean against the common-mode target (within 0.1 V). At ff, 1.14 V, 85 C with wcs passives the difference reached 0.1475 V in one sample (crossings, work tree of 436417b), so that check has little margin at that crossing.
 
 ## Preamplifier
 
@@ -59,6 +75,8 @@ Each entry is a design failure met while building the channel: what failed, its 
 **Stage two slewed from its rail.** At idle the first stage holds the second stage at its upper rail, and near the threshold only a few millivolts move it back, so the 14 ns pulse needed 2.2 mV of overdrive. At 80 µA with a 16 µm by 1 µm pair the overdrive is 1.25 mV and its change from 27 C to 85 C fell from +0.31 to +0.12 mV (discriminator alone, ff). More current or a resistive clamp on the stage two output made it no better.
 
 **The search drive was too stiff.** The trim search drove the discriminator through 5 kΩ, but the differential amplifier's output resistance is 16.9 to 18.4 kΩ (review run of the changed plan). The search and the trip bench now drive through 18 kΩ, which raised the overdrive that the threshold scaling takes up from a fifth to a third of the pulse's height.
+
+**The input pair left saturation on the new common mode.** The unipolar set moved the differential amplifier's outputs to 0.71 of vdd, 0.81 V at 1.14 V. At ff, 85 C with wcs passives the discriminator's 10 kΩ loads dropped so far that its input pair left saturation at a common mode of 0.80 V, and one trim sample (seed 1, sample 10030) read 0.91 fC after trim at that crossing (E9 of the design review). The loads are 8 kΩ and the PMOS mirror is twice as wide, so the pair stays saturated up to 0.90 V there (discriminator alone, op at ff, 1.14 V, 85 C, wcs, 0.78 to 0.90 V). The trim search and the trip bench now drive through 16.5 kΩ, the differential amplifier's measured output resistance (15.5 kΩ at ff_hot to 17.4 kΩ at ss_cold, at 1 MHz), on its common mode. The threshold scaling and the DAC's centring needed no change for the new pulse: at 3babe3b the 3σ share of the range is −0.62 to 0.48 at tt and −0.67 to 0.55 at ff_hot, and the worst trimmed offset 0.15 and 0.32 fC (trim bench, 40 samples a corner).
 
 **The split trim resistors simulate high.** The layout draws each rppd as series segments with dummies at the ends, and each extra pair of heads adds about 35 Ω in the extracted netlist. The trim resistors read 1.4% high after extraction, which scales the DAC step by the same amount.
 
