@@ -187,15 +187,17 @@ the model bench of the same run.
 
 The rate scan drives seeded Poisson trains of 50 fC hits at 56 pF on the model, with the
 threshold at 5 fC, and counts over at least 1000 hits once the restorer has settled
-(`make ratescan` on 53b62ce, model, as every figure of this section). The efficiency is output
-pulses over hits. It is 0.999 at 100 kHz and falls to
-0.77 to 0.82 at 10 MHz, because hits closer than the output pulse's width merge into one pulse.
-In a check at tt and 1 MHz, every missed hit came 4 to 24 ns after the one before, and no hit gave
-two pulses. The baseline, sampled where no hit came in the 400 ns before, moves by at
-most 0.15 fC up to 1 MHz and by 0.42, 0.90 and −0.38 fC at 10 MHz at tt, ss_cold and ff_hot,
-with a spread of 0.12 to 0.18 fC rms. The restorer's clip keeps each pulse's share of the
-correction small, so the shift grows with the rate but stays below the 5 fC threshold's tenth
-up to 1 MHz.
+(`make ratescan` on 3babe3b, model, as every figure of this section). The efficiency is output
+pulses over hits. It is 0.999 at 100 kHz, 0.97 to 0.98 at 1 MHz and 0.74 to 0.78 at 10 MHz,
+because hits closer than the output pulse's width merge into one pulse.
+
+The baseline, sampled where no hit came in the 400 ns before, falls as the rate rises: by 0.13 to
+0.40 fC at 1 MHz and by 1.8, 2.7 and 4.3 fC at 10 MHz at ss_cold, tt and ff_hot, with a spread of
+0.22 to 0.29 fC rms there. The restorer holds the mean of its clipped input at zero, and a
+unipolar pulse has no negative lobe to balance its clipped area, so the baseline settles below
+zero by about the rate times that area, and the charge that reaches the threshold rises by the
+same amount. The specification's burst of twenty hits at 5 MHz is far
+shorter than τ, so it moves the baseline by at most 0.46 fC (the table above).
 
 ![Rate scan](ratescan.png)
 

@@ -12,6 +12,8 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **The cut chamber tail piled up into the baseline.** The bench's chamber current ends at 1 µs, and with the long pair's high DC gain the part of the tail that the shaping leaves piled up over twenty hits. With the first unipolar set the rate bench's baseline_shift at ss_cold rose to 0.50 to 0.53 fC against the 0.5 fC limit (rate bench, ss_cold, 0 to 100 pF, work tree of 436417b before its pulse set). The pair set was re-balanced on a fit of the channel that included the pile-up, and the restorer's floating capacitor grew by 1.2 times for a longer τ. The shift at ss_cold is now 0.44 to 0.46 fC; see the README for the CI figures.
 
+**Unipolar pulses pull the baseline down at high rate.** With the bipolar first cut the baseline moved by at most 0.15 fC up to 1 MHz in the model's rate scan (`make ratescan` on 53b62ce); with the unipolar set it falls by 0.13 to 0.40 fC at 1 MHz and 1.8 to 4.3 fC at 10 MHz (`make ratescan` on 3babe3b). The restorer holds the mean of its clipped input at zero, and the first cut's negative lobe had balanced most of each pulse's clipped area. The burst row is met (twenty hits are short against τ), and no change was made; the datasheet gives the shift.
+
 **150 fC compresses by more than 5% at ss_cold.** The differential amplifier's outputs sit at 0.71 of vdd for its pair's headroom, and at 1.14 V and −20 C a 150 fC pulse loses 5.8% of its linear height against 3.5% at tt and 4.4% at ff_hot (pulse bench at 436417b, 150 fC against 3 × 50 fC). The plan lists the linear range when it passes 5%, so it is listed.
 
 ## Baseline restorer
