@@ -35,7 +35,7 @@ which calls `python3 -m readout.crossings`. For each bench and crossing it runs 
 | A | 2a7ab14 | 2026-12-22 | `python3 -m readout.crossings` | 23 of 24 runs gave their figures. Startup at ff_low_hot_bcs failed (sample 1). |
 | B | 608f14d | 2026-12-23 | `python3 -m readout.crossings` | 20 of 24 runs gave their figures. Startup failed at every crossing (2, 4, 4 and 2 of 5 samples). |
 | C | 69b41cc, 35afc85 | 2026-12-23 | `python3 -m readout.crossings --bench discriminator_trip` at 69b41cc, `--bench startup` at 35afc85 | 8 of 8 runs gave their figures. Every startup sample settles and gives one pulse, with no chatter. |
-| D | 3babe3b | 2026-12-23 | `python3 -m readout.crossings --bench shaper_pulse,blr_block,startup`; `signoff sim crossings/channel.toml trim --corner CROSSING --samples 40 --seed 1` at the three hot crossings; `signoff sim crossings/channel.toml rate` at ss_cold_bcs and ss_low_hot_wcs; `blr_block --at offset=-3e-6,3e-6 --at step=0` at ff_low_hot_wcs, ss_low_hot_wcs and ff_hot | 12 of 12 block runs, 3 trim runs, 2 rate runs and 3 restorer operating points gave their figures. Every startup sample settles, within 886.7 µs, and gives one pulse. |
+| D | 3babe3b | 2026-12-23 | `python3 -m readout.crossings --bench shaper_pulse,blr_block,startup` and `--bench preamp_block`; `signoff sim crossings/channel.toml trim --corner CROSSING --samples 40 --seed 1` at the three hot crossings; `signoff sim crossings/channel.toml rate` at ss_cold_bcs and ss_low_hot_wcs; `blr_block --at offset=-3e-6,3e-6 --at step=0` at ff_low_hot_wcs, ss_low_hot_wcs and ff_hot | 16 of 16 block runs, 3 trim runs, 2 rate runs and 3 restorer operating points gave their figures. Every startup sample settles, within 886.7 µs, and gives one pulse. |
 
 Run D was made in a clean worktree of 3babe3b, which has the unipolar pulse shape, the three-stage restorer and the discriminator with 8 kΩ loads (E9 of the design review). Runs A and B were made in a clean export of the commit with the work tree's `crossings/channel.toml` and `readout/crossings.py`, because the work tree held uncommitted edits of other blocks at the time. Run A has the first discriminator, whose hysteresis is steered from the output. Run B has the discriminator with the cross-coupled hysteresis pair on the input stage's loads and the trim DAC with its centring units split. The preamplifier, shaper, restorer and balance benches printed the same figures in both runs.
 
@@ -52,6 +52,7 @@ Run D was made in a clean worktree of 3babe3b, which has the unipolar pulse shap
 | Whole channel start-up, run B | no | 12 of 20 samples fail (below). |
 | Discriminator and trim DAC, run C | yes | one pulse for each shaped pulse, two ramp edges, monotonic code sweep (DNL within ±0.06 LSB). The cross-coupled pair runs below latching, so the hysteresis is 0.02 to 0.06 mV. |
 | Whole channel start-up, run C | yes | all 20 samples settle in 326 to 934 µs, give one pulse for the 20 fC hit, and their output does not rise while the baseline settles. |
+| Preamplifier, run D | yes | current gain 0.9997 to 0.9998 up to 15 µA. The input impedance at 50 MHz is 29.7 to 30.7 Ω at the three hot crossings, still above the plan's 30 Ω at ff_low_hot_wcs and ss_low_hot_wcs (listed as preamp_input_impedance). The mismatch of signal and dummy outputs is −0.36 to −0.82 µA. |
 | Shaper and differential amplifier, run D | yes | peaking 10.5 to 13.5 ns, width 29.0 to 38.4 ns, undershoot 5.9 to 6.7% of the peak (the plan's 6% is passed at three crossings; this bench's chamber-pulse stand-in is not the pulse bench's). The tail residual is 0.076 to 0.102%, above the plan's 0.1% at ff_low_hot_bcs (listed as tail_residual_crossings). The differential amplifier's DC gain is 2.07 to 2.19. |
 | Baseline restorer, run D | yes | τ is 109.5 µs at ss_cold_bcs, 130.0 µs at ff_low_hot_bcs, 150.2 µs at ff_low_hot_wcs and 201.2 µs at ss_low_hot_wcs, against 60 to 130 µs at the sign-off corners. For ±3 µA of imbalance at the preamplifier outputs the restorer returns 3.7 to 4.0 µA and the baseline stays within 0.40 mV, with the hold nodes 0.29 to 0.38 V apart. |
 | Whole channel start-up, run D | yes | all 20 samples settle in 12 to 887 µs, give one pulse for the 20 fC hit, and do not rise while the baseline settles. The hold nodes end 0.15 V apart at most (0.1475 V, ff_low_hot_wcs), and their mean within 20 mV of its target. |
@@ -68,7 +69,7 @@ Run C was made on the final discriminator (326ac6d and later, schematics) in the
 
 In run D the startup rows and startup_clean are met at every crossing, with the longest settle 886.7 µs at ss_low_hot_wcs (sample 4), where τ is longest; at ff_low_hot_wcs it is 702.7 µs, inside the 800 µs aimed at there (E5 of the design review). baseline_shift is met at ss_cold_bcs and ss_low_hot_wcs (at most 0.426 fC), and trimmed_offset and trim_range are met at the three hot crossings on the seed 1 draw, the trimmed offset with a margin of 5 to 17%.
 
-The trimmed offset drifts upwards at the low supply when it is hot: the mean drift from the 27 C trim is +0.22 fC at ff_low_hot_wcs and ss_low_hot_wcs and +0.11 fC at ff_low_hot_bcs, against −0.06 fC at ff_hot (trim bench at ff_hot on 3babe3b, default seeds). For the worst sample at ff_low_hot_wcs (10028, +0.36 fC of drift) the search was re-run at 85 C with the pulse and the discriminator each at 1.14 V or 1.26 V: with the discriminator at 1.26 V the pulse recorded at 1.14 V gives +0.38 fC against +0.19 fC for the pulse recorded at 1.26 V, and the discriminator at 1.14 V adds another 0.11 fC. The channel's gain falls from 2.76 to 2.51 mV/fC between 1.26 and 1.14 V at 85 C in that sample, while every device of the preamplifier, shaper and differential amplifier keeps the same saturation state at both supplies (operating points of that sample, a scratch deck that was not kept). The cause of the gain's fall was not found.
+The trimmed offset drifts upwards at the low supply when it is hot: the mean drift from the 27 C trim is +0.22 fC at ff_low_hot_wcs and ss_low_hot_wcs and +0.11 fC at ff_low_hot_bcs, against −0.06 fC at ff_hot (trim bench, clean-clone CI run of 1934778). For the worst sample at ff_low_hot_wcs (10028, +0.36 fC of drift) the search was re-run at 85 C with the pulse and the discriminator each at 1.14 V or 1.26 V: with the discriminator at 1.26 V the pulse recorded at 1.14 V gives +0.38 fC against +0.19 fC for the pulse recorded at 1.26 V, and the discriminator at 1.14 V adds another 0.11 fC. The channel's gain falls from 2.76 to 2.51 mV/fC between 1.26 and 1.14 V at 85 C in that sample. An AC run of the same sample puts most of that in the shaper: at 10 MHz its transimpedance is 41.3 kΩ at 1.14 V against 44.4 kΩ at 1.26 V (−7%), the differential amplifier adds −2.4% and the preamplifier nothing. The shaper's PMOS loads sit only 0.05 V above their saturation voltage at 1.14 V (0.08 V at 1.26 V), and their output conductance rises from 14.1 to 18.6 µS, which accounts for about half of the shaper's fall; no other device of the preamplifier, shaper or differential amplifier changes its saturation state between the two supplies (operating points and AC of that sample, scratch decks that were not kept). Giving those loads more headroom moves the shaper's output common mode, which the pulse shape and the differential amplifier's headroom rest on, so it was not done here.
 
 The restorer's τ spreads from 110 to 201 µs over the crossings. A first-stage tail current that rises with temperature would narrow it; it was not tried, because τ is inside 60 to 130 µs at the sign-off corners and every start-up sample at the crossings settles within 887 µs.
 
@@ -444,3 +445,33 @@ Forty samples a crossing, extracted discriminator and DAC, `--seed 1`.
 | baseline_shift_fc at 0 / 56 / 100 pF | 0.169 / 0.149 / 0.144 | 0.426 / 0.400 / 0.402 |
 | gain_mv_per_fc at 0 / 56 / 100 pF | 2.981 / 3.087 / 2.991 | 2.574 / 2.680 / 2.627 |
 | pulses | 20 | 20 |
+
+### Preamplifier (preamp_block, run D)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| booster_ma | 1.013 | 1.164 | 1.143 | 1.058 |
+| delta_15u | -1.5e-05 | -1.5e-05 | -1.5e-05 | -1.5e-05 |
+| drain_v | 0.201 | 0.1885 | 0.2171 | 0.2327 |
+| gain_15u | 0.9998 | 0.9998 | 0.9998 | 0.9997 |
+| gain_50m | 0.9692 | 0.9584 | 0.9738 | 0.9775 |
+| gain_low | 0.9998 | 0.9997 | 0.9997 | 0.9998 |
+| gate_v | 0.7998 | 0.4263 | 0.4254 | 0.6403 |
+| in_ref_v | 0.3718 | 0.188 | 0.1855 | 0.2861 |
+| in_v | 0.4188 | 0.2502 | 0.2468 | 0.347 |
+| load_v | 1.045 | 1.029 | 1.007 | 1.017 |
+| out_dummy_ua | -24.54 | -23.99 | -23.7 | -24.24 |
+| out_mismatch_ua | -0.3591 | -0.7367 | -0.8243 | -0.4876 |
+| out_signal_ua | -24.9 | -24.73 | -24.53 | -24.73 |
+| out_v | 0.7817 | 0.7777 | 0.701 | 0.6974 |
+| ref_booster_ma | 0.3099 | 0.3761 | 0.3705 | 0.3349 |
+| ref_gate_v | 0.7451 | 0.3525 | 0.3519 | 0.5675 |
+| ref_sink_v | 0.07089 | 0.07054 | 0.08511 | 0.08703 |
+| sink_v | 0.07193 | 0.07271 | 0.08807 | 0.08878 |
+| slope_0 | -0.9998 | -0.9997 | -0.9997 | -0.9998 |
+| slope_15u | -0.9998 | -0.9998 | -0.9998 | -0.9995 |
+| slope_ratio | 1 | 1 | 1 | 0.9998 |
+| supply_ma | 1.678 | 1.903 | 1.869 | 1.743 |
+| zin_50m_ohm | 22 | 29.7 | 30.22 | 30.73 |
+| zin_low_ohm | 24.39 | 27.62 | 29.76 | 32.02 |
+| zin_max_ohm | 26.16 | 30.14 | 31.24 | 33.57 |

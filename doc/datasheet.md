@@ -2,7 +2,7 @@
 
 umbrawire_readout is one readout channel for an anode wire of a multiwire proportional chamber, on
 IHP SG13G2 at 1.2 V. A regulated common-gate preamplifier takes the chamber current at 23 to 28 Ω
-(the model's fit at 1 MHz, CI b6adb99),
+(the model's fit at 1 MHz, CI 1934778),
 and a second preamplifier on a dummy input gives the reference side of a pseudo-differential
 chain. The shaper converts both currents to a differential voltage and cancels the fast part of
 the chamber's ion tail with one pole and zero, and the differential amplifier adds gain and a
@@ -32,11 +32,11 @@ channel needs no clock, reset or configuration.
 Feed each bias pin its reference current, set the differential threshold around 0.7 V on vth_p
 and vth_n, and hold the trim code that the tester found. The threshold for 5 fC of chamber charge
 is 5/50 of the differential peak that a 50 fC chamber pulse gives at the discriminator input
-(14.8 mV at tt and 56 pF, pulse bench in CI b6adb99, schematic and extraction). Charges in this datasheet are chamber charges: the charge of a
+(15.6 mV at tt and 56 pF, pulse bench in CI 1934778, schematic and extraction). Charges in this datasheet are chamber charges: the charge of a
 1/(t + 1.5 ns) current over its first 1 µs. Only about a third of it arrives within the peaking
-time, so the noise quoted as ENC for a delta charge (0.54 to 0.70 fC, noise bench in CI b6adb99) is
-some four times smaller than the same noise in chamber charge (2.0 to 2.8 fC, `make scurves` on
-53b62ce).
+time, so the noise quoted as ENC for a delta charge (0.50 to 0.65 fC, noise bench in CI 1934778) is
+some four times smaller than the same noise in chamber charge (2.0 to 2.8 fC for the earlier
+bipolar design, `make scurves` on 53b62ce).
 
 ## Pins
 
@@ -86,17 +86,19 @@ names are the make targets that write the records under `doc/`, with the commit 
 The limits are the specification's, except those marked as the plan's or the project's.
 
 <!-- Begin of the generated table: characteristics -->
-<!-- Written by readout/datasheet.py from /tmp/clean/build/signoff (CI b6adb99) and the records in doc/; edit the script, not the table -->
+<!-- Written by readout/datasheet.py from the sign-off run of CI 1934778 and the records in doc/; edit the script, not the table -->
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Output pulses for one 20 fC hit | 0, 56 and 100 pF |  | 1 |  |  | 1 | schematic and extraction | CI b6adb99 |
-| Peaking time at the discriminator input | 50 fC, 56 pF | 13.3 | 14.2 | 15.3 | ns | 8 to 20 | schematic and extraction | CI b6adb99 |
-| Gain at the discriminator input, differential | 50 fC, 0 to 100 pF | 2.28 | 2.92 | 3.35 | mV/fC |  | schematic and extraction | CI b6adb99 |
-| Output pulse width | 150 fC, 0 to 100 pF | 24.8 | 26.6 | 29.8 | ns | at most 80 | schematic and extraction | CI b6adb99 |
-| Undershoot after the pulse, share of its peak | 150 fC, 0 to 100 pF | 35.0 | 36.4 | 38.5 | % |  | schematic and extraction | CI b6adb99 |
-| Output pulses for 150 fC, then 20 fC 80 ns later | 0, 56 and 100 pF |  | 2 |  |  | 2 | schematic and extraction | CI b6adb99 |
-| ENC, delta charge | 56 pF | 3349 | 3772 | 4392 | e rms | at most 5000 (stretch 3500) | schematic and extraction | CI b6adb99 |
+| Output pulses for one 20 fC hit | 0, 56 and 100 pF |  | 1 |  |  | 1 | schematic and extraction | CI 1934778 |
+| Peaking time at the discriminator input | 50 fC, 56 pF | 13.0 | 13.0 | 14.1 | ns | 8 to 20 | schematic and extraction | CI 1934778 |
+| Gain at the discriminator input, differential | 50 fC, 0 to 100 pF | 2.31 | 3.11 | 3.52 | mV/fC |  | schematic and extraction | CI 1934778 |
+| Output pulse width | 150 fC, 0 to 100 pF | 37.2 | 38.3 | 41.5 | ns | at most 80 | schematic and extraction | CI 1934778 |
+| Undershoot after the pulse, share of its peak | 150 fC, 0 to 100 pF | 5.1 | 5.5 | 6.2 | % | at most 10 (project) | schematic and extraction | CI 1934778 |
+| Output pulses for 150 fC, then 20 fC 80 ns later | 0, 56 and 100 pF |  | 2 |  |  | 2 (project) | schematic and extraction | CI 1934778 |
+| Output pulses for 150 fC, then 20 fC 60 ns later | 0, 56 and 100 pF |  | 2 |  |  | 2 (project) | schematic and extraction | CI 1934778 |
+| Output pulses for 150 fC, then 20 fC 50 ns later | 0, 56 and 100 pF |  | 2 |  |  | 2 (project, stretch) | schematic and extraction | CI 1934778 |
+| ENC, delta charge | 56 pF | 3130 | 3528 | 4076 | e rms | at most 5000 (stretch 3500) | schematic and extraction | CI 1934778 |
 | ENC, delta charge | 0 pF | 2151 | 2306 | 2484 | e rms |  | schematic | enccurve 53b62ce |
 | ENC, delta charge | 150 pF | 6979 | 8171 | 9638 | e rms |  | schematic | enccurve 53b62ce |
 | Noise at the discriminator input | 56 pF | 6.67 | 7.04 | 7.04 | mV rms |  | schematic | scurves 53b62ce |
@@ -112,33 +114,34 @@ The limits are the specification's, except those marked as the plan's or the pro
 | S-curve width, 10 fC | 56 pF, erf sigma | 1.94 | 2.09 | 2.49 | fC |  | model | scurves 53b62ce |
 | S-curve 50% point, 20 fC | 56 pF, threshold in chamber charge | 20.19 | 20.59 | 21.01 | fC |  | model | scurves 53b62ce |
 | S-curve width, 20 fC | 56 pF, erf sigma | 2.10 | 2.20 | 2.59 | fC |  | model | scurves 53b62ce |
-| Baseline shift after twenty 50 fC hits at 5 MHz | 0 to 100 pF | 0.026 | 0.041 | 0.107 | fC | at most 0.5 | schematic and extraction | CI b6adb99 |
-| Output pulses for twenty 50 fC hits at 5 MHz | 0 to 100 pF |  | 20 |  |  | 20 | schematic and extraction | CI b6adb99 |
-| Counting efficiency, Poisson 50 fC hits | 1 MHz, 56 pF | 0.974 | 0.974 | 0.985 |  |  | model | ratescan 53b62ce |
-| Baseline shift, Poisson 50 fC hits | 1 MHz, 56 pF | -0.018 | 0.075 | 0.147 | fC |  | model | ratescan 53b62ce |
-| Baseline spread, Poisson 50 fC hits | 1 MHz, 56 pF | 0.042 | 0.044 | 0.053 | fC rms |  | model | ratescan 53b62ce |
-| Counting efficiency, Poisson 50 fC hits | 10 MHz, 56 pF | 0.775 | 0.799 | 0.816 |  |  | model | ratescan 53b62ce |
-| Baseline shift, Poisson 50 fC hits | 10 MHz, 56 pF | -0.379 | 0.416 | 0.898 | fC |  | model | ratescan 53b62ce |
-| Baseline spread, Poisson 50 fC hits | 10 MHz, 56 pF | 0.123 | 0.132 | 0.178 | fC rms |  | model | ratescan 53b62ce |
-| Supply power, bias references included | idle | 2.30 | 2.66 | 3.01 | mW | at most 3 at tt | schematic and extraction | CI b6adb99 |
-| Preamplifier loop phase margin | 100 pF | 65.6 | 65.6 | 71.0 | degree | at least 55 | schematic | CI b6adb99 |
-| Preamplifier loop phase margin | 0 pF | 104.0 | 104.0 | 106.0 | degree | at least 45 | schematic | CI b6adb99 |
-| Preamplifier loop phase margin | 56 pF | 61.6 | 61.6 | 66.2 | degree | at least 45 | schematic | CI b6adb99 |
-| Restorer loop phase margin, differential mode | 56 pF | 88.1 | 88.2 | 88.5 | degree | at least 60 | schematic | CI b6adb99 |
-| Start-up, baseline within 0.5 fC of its final value | 5 mismatch samples | 350 | 521 | 789 | µs | at most 1000 | schematic and extraction | CI b6adb99 |
-| Output pulses for 20 fC after start-up | 5 mismatch samples |  | 1 |  |  | 1 | schematic and extraction | CI b6adb99 |
-| Output rises while the baseline settles | 5 mismatch samples |  | 0 |  |  | at most 1 | schematic and extraction | CI b6adb99 |
-| Dummy preamplifier balance | quarter booster current | -0.72 | -0.43 | -0.32 | µA | -1 to 1 | schematic | CI b6adb99 |
-| Threshold offset before trim, sigma | 40 mismatch samples | 1.09 | 1.20 | 1.38 | fC |  | schematic and extraction | CI b6adb99 |
-| Offset before trim, mean less and plus 3 sigma, share of the trim range | 40 mismatch samples | -0.75 |  | 0.83 |  | -1 to 1 | schematic and extraction | CI b6adb99 |
-| Threshold offset after trim, worst sample | 40 mismatch samples | 0.19 | 0.19 | 0.39 | fC | at most 0.5 | schematic and extraction | CI b6adb99 |
-| Trim DAC mean step | 40 mismatch samples | 289 | 296 | 302 | nA |  | extraction | CI b6adb99 |
-| Trim DAC smallest step, share of the mean | 40 mismatch samples | 0.88 | 0.88 | 0.99 | LSB | at least 0.5 | extraction | CI b6adb99 |
-| Discriminator delay, 20 fC-sized pulse over 5 fC |  | 9.9 | 9.9 | 10.0 | ns |  | extraction | CI b6adb99 |
-| Discriminator area | drawn |  | 5585 |  | µm² |  | layout | CI b6adb99 |
-| Trim DAC area | drawn |  | 3777 |  | µm² |  | layout | CI b6adb99 |
-| Model against transistors, peak at 50 fC | 56 pF | 0.22 | 0.77 | 1.19 | % | at most 10 | model against schematic and extraction | CI b6adb99 |
-| Tail residual, 200 ns to 1 µs after 50 fC | 56 pF | 0.065 | 0.065 | 0.090 | % of peak | at most 0.1 (plan) | model | CI b6adb99 |
+| Baseline shift after twenty 50 fC hits at 5 MHz | 0 to 100 pF | 0.143 | 0.286 | 0.449 | fC | at most 0.5 | schematic and extraction | CI 1934778 |
+| Output pulses for twenty 50 fC hits at 5 MHz | 0 to 100 pF |  | 20 |  |  | 20 | schematic and extraction | CI 1934778 |
+| Counting efficiency, Poisson 50 fC hits | 1 MHz, 56 pF | 0.968 | 0.968 | 0.975 |  |  | model | ratescan 3babe3b |
+| Baseline shift, Poisson 50 fC hits | 1 MHz, 56 pF | -0.399 | -0.232 | -0.133 | fC |  | model | ratescan 3babe3b |
+| Baseline spread, Poisson 50 fC hits | 1 MHz, 56 pF | 0.067 | 0.071 | 0.087 | fC rms |  | model | ratescan 3babe3b |
+| Counting efficiency, Poisson 50 fC hits | 10 MHz, 56 pF | 0.738 | 0.756 | 0.777 |  |  | model | ratescan 3babe3b |
+| Baseline shift, Poisson 50 fC hits | 10 MHz, 56 pF | -4.348 | -2.739 | -1.793 | fC |  | model | ratescan 3babe3b |
+| Baseline spread, Poisson 50 fC hits | 10 MHz, 56 pF | 0.217 | 0.222 | 0.290 | fC rms |  | model | ratescan 3babe3b |
+| Supply power, bias references included | idle | 2.32 | 2.67 | 3.02 | mW | at most 3 at tt | schematic and extraction | CI 1934778 |
+| Preamplifier loop phase margin | 100 pF | 60.7 | 60.7 | 67.2 | degree | at least 55 | schematic | CI 1934778 |
+| Preamplifier loop phase margin | 0 pF | 103.8 | 103.8 | 105.9 | degree | at least 45 | schematic | CI 1934778 |
+| Preamplifier loop phase margin | 56 pF | 57.7 | 57.7 | 63.1 | degree | at least 45 | schematic | CI 1934778 |
+| Restorer loop phase margin, differential mode | 56 pF | 88.9 | 88.9 | 89.0 | degree | at least 60 | schematic | CI 1934778 |
+| Restorer common-mode loop phase margin | 56 pF | 84.1 | 84.1 | 84.9 | degree | at least 60 (project) | schematic | CI 1934778 |
+| Start-up, baseline within 0.5 fC of its final value | 5 mismatch samples | 16 | 197 | 500 | µs | at most 1000 | schematic and extraction | CI 1934778 |
+| Output pulses for 20 fC after start-up | 5 mismatch samples |  | 1 |  |  | 1 | schematic and extraction | CI 1934778 |
+| Output rises while the baseline settles | 5 mismatch samples | 0 | 0 | 1 |  | at most 1 | schematic and extraction | CI 1934778 |
+| Dummy preamplifier balance | quarter booster current | -0.72 | -0.43 | -0.32 | µA | -1 to 1 | schematic | CI 1934778 |
+| Threshold offset before trim, sigma | 40 mismatch samples | 0.80 | 0.87 | 0.97 | fC |  | schematic and extraction | CI 1934778 |
+| Offset before trim, mean less and plus 3 sigma, share of the trim range | 40 mismatch samples | -0.67 |  | 0.55 |  | -1 to 1 | schematic and extraction | CI 1934778 |
+| Threshold offset after trim, worst sample | 40 mismatch samples | 0.16 | 0.16 | 0.32 | fC | at most 0.5 | schematic and extraction | CI 1934778 |
+| Trim DAC mean step | 40 mismatch samples | 289 | 296 | 302 | nA |  | extraction | CI 1934778 |
+| Trim DAC smallest step, share of the mean | 40 mismatch samples | 0.88 | 0.88 | 0.99 | LSB | at least 0.5 | extraction | CI 1934778 |
+| Discriminator delay, 20 fC-sized pulse over 5 fC |  | 9.7 | 9.7 | 9.8 | ns |  | extraction | CI 1934778 |
+| Discriminator area | drawn |  | 5585 |  | µm² |  | layout | CI 1934778 |
+| Trim DAC area | drawn |  | 3777 |  | µm² |  | layout | CI 1934778 |
+| Model against transistors, peak at 50 fC | 56 pF | 0.30 | 0.30 | 1.22 | % | at most 10 | model against schematic and extraction | CI 1934778 |
+| Tail residual, 200 ns to 1 µs after 50 fC | 56 pF | 0.081 | 0.081 | 0.088 | % of peak | at most 0.1 (plan) | model | CI 1934778 |
 
 <!-- End of the generated table: characteristics -->
 
@@ -151,8 +154,11 @@ model's threshold scans add noise of that rms at the model's input, as a paralle
 series voltage whose densities are fitted to the spectrum, from seeded trrandom sources (the
 transistors are silent in a transient run).
 
-The ENC is 3350 to 4390 e at 56 pF (CI b6adb99) and rises by 38 to 56 e/pF above it (figure above,
-`make enccurve` on 53b62ce; both noise bench, schematic).
+The ENC is 3130 to 4080 e at 56 pF (CI 1934778). The records of this section, the ENC curve, the
+S-curves and the noise counts, were made on 53b62ce, the earlier design with the bipolar pulse,
+whose ENC at 56 pF was 3350 to 4390 e; they are made again with the noise work that follows. On
+that design the ENC rises by 38 to 56 e/pF above 56 pF (figure above, `make enccurve`; noise
+bench, schematic).
 In chamber charge this is 2.0 to 2.8 fC rms, because a chamber pulse delivers only about a third
 of its charge within the peaking time. The specified 5 fC threshold is therefore only 1.8 (ff_hot)
 to 2.5 (ss_cold) times the noise at the discriminator input, and the channel counts noise at
@@ -208,7 +214,7 @@ shorter than τ, so it moves the baseline by at most 0.46 fC (the table above).
 The tester finds the trim code once, at 27 C and 1.2 V, with the channel's own recorded 50 fC pulse
 scaled to 5 fC, and the code is then held at the corner's temperature and supply. The histograms
 show the threshold's distance from 5 fC for 40 mismatch samples at each corner, before trim (at
-code 16) and after, from the trim bench in CI b6adb99 (schematic and extraction).
+code 16) and after, from the trim bench in CI 1934778 (schematic and extraction).
 
 ## Start-up
 
@@ -223,7 +229,7 @@ restorer has a standing offset to pull in.
 
 | Cell | Size | Wiring capacitance |
 |---|---|---|
-| discriminator | 59.46 × 93.94 µm | 374 fF |
+| discriminator | 59.46 × 93.94 µm | 365 fF |
 | trimdac | 48.76 × 77.46 µm | 360 fF |
 
 `layout/core.py` draws both cells (`make layout`); the sizes are its output, and the wiring
@@ -251,24 +257,24 @@ bench's ammeter between the preamplifier and the shaper, so only their product, 
 has a meaning.
 
 <!-- Begin of the generated table: model -->
-<!-- Written by readout/datasheet.py from /tmp/clean/build/signoff (CI b6adb99) and the records in doc/; edit the script, not the table -->
+<!-- Written by readout/datasheet.py from the sign-off run of CI 1934778 and the records in doc/; edit the script, not the table -->
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| r_in | Ω | 22.820 | 28.154 | 27.627 |
-| l_in | nH | 23.955 | 11.038 | 26.576 |
-| gain |  | -0.982 | -0.979 | -0.986 |
-| tau_preamp | ns | 1.216 | 0.932 | 1.373 |
-| r_shaper | kΩ | -7.144 | -8.088 | -6.847 |
-| tau_shaper1 | ns | 13.720 | 15.483 | 12.189 |
-| tau_shaper2 | ns | 13.720 | 15.483 | 12.188 |
-| tau_shaper3 | ns | 2.775 | 3.188 | 2.311 |
-| tau_tail | ns | 221.176 | 254.912 | 171.518 |
-| gain_diffamp |  | 1.492 | 1.588 | 1.394 |
-| tau_diffamp1 | ns | 13.739 | 14.994 | 12.473 |
-| tau_diffamp2 | ns | 3.820 | 4.195 | 3.466 |
-| tau_zero | ns | 40.688 | 44.469 | 35.854 |
-| tau_restorer | µs | 91.457 | 67.662 | 122.653 |
-| v_clip | mV | 66.350 | 55.385 | 78.423 |
+| r_in | Ω | 22.742 | 27.949 | 27.581 |
+| l_in | nH | 28.010 | 19.433 | 29.744 |
+| gain |  | -0.986 | -0.985 | -0.989 |
+| tau_preamp | ns | 0.899 | 0.612 | 1.070 |
+| r_shaper | kΩ | -18.680 | -20.800 | -16.183 |
+| tau_shaper1 | ns | 21.053 | 24.930 | 17.650 |
+| tau_shaper2 | ns | 4.250 | 4.292 | 4.521 |
+| tau_shaper3 | ns | 1.951 | 2.041 | 1.830 |
+| tau_tail | ns | 60.406 | 72.014 | 49.609 |
+| gain_diffamp |  | 2.184 | 2.225 | 2.093 |
+| tau_diffamp1 | ns | 311.802 | 363.803 | 264.544 |
+| tau_diffamp2 | ns | 4.831 | 5.110 | 4.503 |
+| tau_zero | ns | 528.822 | 618.022 | 443.842 |
+| tau_restorer | µs | 121.024 | 119.352 | 112.690 |
+| v_clip | mV | 45.143 | 33.270 | 59.396 |
 
 <!-- End of the generated table: model -->

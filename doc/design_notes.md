@@ -6,15 +6,15 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **The pulse undershot by a third.** The first cut put a 40 ns zero in the differential amplifier, which differentiated the pulse: after 150 fC it undershot by 35.0 to 38.5% of its peak, and a 20 fC hit 40 to 60 ns later gave no pulse (pulse and double_pulse benches, clean-clone CI run of b6adb99). The shaper's pair now cancels the fast part of the chamber's ion tail (zero at 62 ns, pole at 4 ns) and the differential amplifier's pair its slow part (zero at 540 ns, pole at 320 ns). The long pair sits in the differential amplifier because there its high DC gain sets the restorer's loop gain; in the shaper the same pair raised the shaper's DC transresistance some ninefold, and the dummy imbalance alone would have used most of the restorer's range (F1 of the design review).
 
-**No pair set met both plan budgets.** The plan asks for at most 6% undershoot from 40 to 120 ns and a tail residual of 0.07% at tt. A linear fit of the chain at ss_cold and ff_hot with Zin·cdet of 0 to 3.2 ns (scratch scripts, not kept) found no set that met both at every corner, as the plan's own table had warned. The built set keeps the undershoot inside 6% and reads a model tail residual of 0.079% at tt against the 0.1% row (model bench, tt, at 436417b); the 0.07% aim is listed.
+**No pair set met both plan budgets.** The plan asks for at most 6% undershoot from 40 to 120 ns and a tail residual of 0.07% at tt. A linear fit of the chain at ss_cold and ff_hot with Zin·cdet of 0 to 3.2 ns (scratch scripts, not kept) found no set that met both at every corner, as the plan's own table had warned. The built set gives an undershoot of 5.1 to 6.2% (above 6% only at ss_cold and 0 pF) and a model tail residual of 0.081% at tt against the 0.1% row (pulse and model benches, clean-clone CI run of 1934778); both misses are listed.
 
 **A bare shaper pair could not drive its capacitor.** With the short pole at 4 ns the capacitor is set by 2/gm of the pair, and the uncascoded pair's output resistance was near its load's, which halved its effective transconductance and so the capacitor and the gain that the pole allowed. The pair is cascoded, with the cascode gate a fixed 0.23 V below vdd so the pair keeps its drain voltage over the supply range.
 
-**The cut chamber tail piled up into the baseline.** The bench's chamber current ends at 1 µs, and with the long pair's high DC gain the part of the tail that the shaping leaves piled up over twenty hits. With the first unipolar set the rate bench's baseline_shift at ss_cold rose to 0.50 to 0.53 fC against the 0.5 fC limit (rate bench, ss_cold, 0 to 100 pF, work tree of 436417b before its pulse set). The pair set was re-balanced on a fit of the channel that included the pile-up, and the restorer's floating capacitor grew by 1.2 times for a longer τ. The shift at ss_cold is now 0.44 to 0.46 fC; see the README for the CI figures.
+**The cut chamber tail piled up into the baseline.** The bench's chamber current ends at 1 µs, and with the long pair's high DC gain the part of the tail that the shaping leaves piled up over twenty hits. With the first unipolar set the rate bench's baseline_shift at ss_cold rose to 0.50 to 0.53 fC against the 0.5 fC limit (rate bench, ss_cold, 0 to 100 pF, work tree of 436417b before its pulse set). The pair set was re-balanced on a fit of the channel that included the pile-up, and the restorer's floating capacitor grew by 1.2 times for a longer τ. The shift at ss_cold is now 0.424 to 0.449 fC (rate bench, clean-clone CI run of 1934778).
 
 **Unipolar pulses pull the baseline down at high rate.** With the bipolar first cut the baseline moved by at most 0.15 fC up to 1 MHz in the model's rate scan (`make ratescan` on 53b62ce); with the unipolar set it falls by 0.13 to 0.40 fC at 1 MHz and 1.8 to 4.3 fC at 10 MHz (`make ratescan` on 3babe3b). The restorer holds the mean of its clipped input at zero, and the first cut's negative lobe had balanced most of each pulse's clipped area. The burst row is met (twenty hits are short against τ), and no change was made; the datasheet gives the shift.
 
-**150 fC compresses by more than 5% at ss_cold.** The differential amplifier's outputs sit at 0.71 of vdd for its pair's headroom, and at 1.14 V and −20 C a 150 fC pulse loses 5.8% of its linear height against 3.5% at tt and 4.4% at ff_hot (pulse bench at 436417b, 150 fC against 3 × 50 fC). The plan lists the linear range when it passes 5%, so it is listed.
+**150 fC compresses by more than 5% at ss_cold.** The differential amplifier's outputs sit at 0.71 of vdd for its pair's headroom, and at 1.14 V and −20 C, where the gain is highest, a 150 fC pulse at 56 pF loses 7.6% of its linear height against 4.2% at tt and 3.1% at ff_hot (pulse bench, clean-clone CI run of 1934778, 150 fC against three times 50 fC). The plan lists the linear range when it passes 5%, so it is listed.
 
 ## Baseline restorer
 
@@ -122,7 +122,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **The model's peak read 0.3% high.** The pad swings some 70 µV for 50 fC, and the input state held the same few microvolts, against ngspice's 1 µV voltage tolerance; with reltol at 1e-4 the model's 50 fC peak read 149.35 mV against 148.92 mV converged (rate scan's side run, tt). The input state is scaled by 1000, the model's decks set vntol to 1 nV, and the model bench's pulse deck runs at reltol 1e-6, which costs under a second.
 
-**Garbled figures read as missing.** The project's log reader skipped a line such as `enc_e = nan`, so a garbled figure was reported as never printed, and two scripts of this issue (the datasheet's tables and the trim plot) each grew their own parser to catch it (found on reading the change). The reader now keeps such a value as not a number, which `figure` refuses by name, and both scripts use it.
+**Garbled figures read as missing.** The project's log reader skipped a line such as `enc_e = nan`, so a garbled figure was reported as never printed, and two scripts (the datasheet's tables and the trim plot) each grew their own parser to catch it (found on reading the change). The reader now keeps such a value as not a number, which `figure` refuses by name, and both scripts use it.
 
 **The fits took garbled records.** The tests of readout/model_fit.py found that NaN times, falling times, unequal lengths, a missing record and an unclipped burst went through or raised other errors than MeasurementError. Every fit and measurement now checks its record first.
 
