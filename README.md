@@ -75,8 +75,9 @@ row names. The slow and fast columns are ss_cold (ss, 1.14 V, −20 C, passives 
 
 An empty cell is a corner that the row does not name. The trimmed offset is the threshold's
 distance from 5 fC at the corner, with the code found once at 27 C and 1.2 V. The restorer's loop
-time constant is 124, 122 and 117 µs at tt, ss_cold and ff_hot (blr_loop), and the differential
-amplifier's DC gain, which sets it, is 2.18, 2.22 and 2.09 (the model bench's fit). Three faults
+time constant is 124, 122 and 117 µs at tt, ss_cold and ff_hot (blr_loop, schematic), and the
+differential amplifier's DC gain, which sets it, is 2.18, 2.22 and 2.09 (the model bench's fit to the
+schematic), both in that run. Three faults
 are planted (`tests/faults/`), and all three were caught in that run: a decimal slip in the
 preamplifier's sink degeneration fails enc, the shaper's tail-cancelling capacitor drawn at twice
 its length moves the model's tail residual and fails tail_residual, and every DAC switch wired to
@@ -93,7 +94,7 @@ The drawn cells are signed off on their own, with their extracted netlists, in t
 
 The discriminator's outline is the same as before its PMOS mirror was widened and its loads
 shortened (E9 of the design review), since `make layout` gives the same size. The
-DAC's mean step is 289 to 302 nA, 0.29 fC at the threshold. The block benches were also run at
+DAC's mean step is 289 to 302 nA, 0.29 fC at the threshold (dac bench, extraction, same run). The block benches were also run at
 four crossings of the supply, temperature and passive ranges that no sign-off corner covers;
 `doc/crossings.md` gives every figure and the run that made it (run D for this design).
 
@@ -123,7 +124,8 @@ come again with the noise work.
 | `make datasheet SIGNOFF_OUT=... RUN=...` | the datasheet's tables, from a whole sign-off run and the records | seconds |
 
 At the specified 5 fC threshold the channel counts noise: the threshold is 2.2 times the noise at
-the discriminator input at tt (15.6 mV against 7.16 mV rms, pulse and noise benches in CI 1934778).
+the discriminator input at tt (15.6 mV against 7.16 mV rms, pulse and noise benches in CI 1934778, schematic and
+extraction).
 On the earlier design the model counted 1.6 to 9.4 MHz of noise pulses with no charge, within a
 factor of 0.64 to 0.89 of the Rice estimate (`make scurves` on 53b62ce, model; datasheet, Noise and
 threshold).
@@ -194,9 +196,11 @@ threshold is measured again at the corner's temperature and supply.
 
 A 5 fC pulse trips the discriminator only with an overdrive of about a third of its height, and
 that overdrive scales with the channel's gain, which falls by 12 to 19% from 27 C to 85 C at ff_hot
-(trim bench on 3babe3b). A
+(trim bench on 3babe3b, extraction). A
 resistor between the trim nodes therefore scales the threshold by 0.68, so the cancellation
 follows the gain instead of holding a fixed voltage (see the design notes).
+
+Every run below simulates the extracted discriminator and DAC with the schematic chain.
 
 | Corner | Worst trimmed offset, 40 samples | 3σ share of the range | Untrimmed σ | Seed draw |
 |---|---|---|---|---|

@@ -34,7 +34,7 @@ and vth_n, and hold the trim code that the tester found. The threshold for 5 fC 
 is 5/50 of the differential peak that a 50 fC chamber pulse gives at the discriminator input
 (15.6 mV at tt and 56 pF, pulse bench in CI 1934778, schematic and extraction). Charges in this datasheet are chamber charges: the charge of a
 1/(t + 1.5 ns) current over its first 1 µs. Only about a third of it arrives within the peaking
-time, so the noise quoted as ENC for a delta charge (0.50 to 0.65 fC, noise bench in CI 1934778) is
+time, so the noise quoted as ENC for a delta charge (0.50 to 0.65 fC, noise bench in CI 1934778, schematic and extraction) is
 some four times smaller than the same noise in chamber charge (2.0 to 2.8 fC for the earlier
 bipolar design, `make scurves` on 53b62ce).
 
@@ -154,7 +154,7 @@ model's threshold scans add noise of that rms at the model's input, as a paralle
 series voltage whose densities are fitted to the spectrum, from seeded trrandom sources (the
 transistors are silent in a transient run).
 
-The ENC is 3130 to 4080 e at 56 pF (CI 1934778). The records of this section, the ENC curve, the
+The ENC is 3130 to 4080 e at 56 pF (noise bench in CI 1934778, schematic and extraction). The records of this section, the ENC curve, the
 S-curves and the noise counts, were made on 53b62ce, the earlier design with the bipolar pulse,
 whose ENC at 56 pF was 3350 to 4390 e; they are made again with the noise work that follows. On
 that design the ENC rises by 38 to 56 e/pF above 56 pF (figure above, `make enccurve`; noise
@@ -184,7 +184,9 @@ when the hit arrives.
 
 The shaper's pole and zero (zero near 60 ns, pole near 4 ns) cancel the fast part of the chamber's
 ion tail and the differential amplifier's (zero near 540 ns, pole near 320 ns) its slow part, so
-the pulse returns to the baseline with a small undershoot and no bipolar lobe. The table gives the
+the pulse returns to the baseline with a small undershoot and no bipolar lobe. These are the
+netlists' design values; the model bench's fits in CI 1934778 (model against schematic and
+extraction) give zeros of 50 to 72 ns and 444 to 618 ns over the corners. The table gives the
 undershoot after 150 fC and the double-pulse resolution at 80 and 60 ns, with 50 ns as a stretch
 (the run that the table names). The plot shows the model's and the transistors' 50 fC pulses from
 the model bench of the same run.
@@ -203,7 +205,8 @@ The baseline, sampled where no hit came in the 400 ns before, falls as the rate 
 unipolar pulse has no negative lobe to balance its clipped area, so the baseline settles below
 zero by about the rate times that area, and the charge that reaches the threshold rises by the
 same amount. The specification's burst of twenty hits at 5 MHz is far
-shorter than τ, so it moves the baseline by at most 0.46 fC (the table above).
+shorter than τ, so it moves the baseline by at most 0.45 fC (the table above, CI 1934778, schematic and
+extraction).
 
 ![Rate scan](ratescan.png)
 

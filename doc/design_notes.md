@@ -80,6 +80,8 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **The input pair left saturation on the new common mode.** The unipolar set moved the differential amplifier's outputs to 0.71 of vdd, 0.81 V at 1.14 V. At ff, 85 C with wcs passives the discriminator's 10 kΩ loads dropped so far that its input pair left saturation at a common mode of 0.80 V, and one trim sample (seed 1, sample 10030) read 0.91 fC after trim at that crossing (E9 of the design review). The loads are 8 kΩ and the PMOS mirror is twice as wide, so the pair stays saturated up to 0.90 V there (discriminator alone, op at ff, 1.14 V, 85 C, wcs, 0.78 to 0.90 V). The trim search and the trip bench now drive through 16.5 kΩ, the differential amplifier's measured output resistance (15.5 kΩ at ff_hot to 17.4 kΩ at ss_cold, at 1 MHz), on its common mode. The threshold scaling and the DAC's centring needed no change for the new pulse: at 3babe3b the 3σ share of the range is −0.62 to 0.48 at tt and −0.67 to 0.55 at ff_hot, and the worst trimmed offset 0.15 and 0.32 fC (trim bench, 40 samples a corner).
 
+**The trimmed threshold drifts at the low supply when hot.** On the seed 1 draw at the hot crossings the worst trimmed offset is 0.49 fC at ff, 1.14 V, 85 C, wcs and at ss, 1.14 V, 85 C, wcs, with a mean drift of +0.22 fC from the 27 C trim (crossings, run D). The channel's gain falls by 9% from 1.26 V to 1.14 V at 85 C, most of it in the shaper, whose PMOS loads sit only 0.05 V above saturation at 1.14 V; the discriminator at the low supply adds about 0.1 fC. Not mended: more headroom for those loads moves the shaper's output common mode, which the pulse shape rests on. The row's 0.5 fC holds, and the miss of the 0.4 fC aim is listed as trim_crossings.
+
 **The split trim resistors simulate high.** The layout draws each rppd as series segments with dummies at the ends, and each extra pair of heads adds about 35 Ω in the extracted netlist. The trim resistors read 1.4% high after extraction, which scales the DAC step by the same amount.
 
 ## Channel
@@ -121,6 +123,8 @@ Each entry is a design failure met while building the channel: what failed, its 
 **Held noise falls off above 100 MHz.** With the noise held for 2 ns the model's noise was 6.91 mV against the noise bench's 7.04 mV at tt. It is held for 1 ns, which gives 7.09 mV.
 
 **The model's peak read 0.3% high.** The pad swings some 70 µV for 50 fC, and the input state held the same few microvolts, against ngspice's 1 µV voltage tolerance; with reltol at 1e-4 the model's 50 fC peak read 149.35 mV against 148.92 mV converged (rate scan's side run, tt). The input state is scaled by 1000, the model's decks set vntol to 1 nV, and the model bench's pulse deck runs at reltol 1e-6, which costs under a second.
+
+**The model's fits left their form above 150 MHz.** After the unipolar placement the shaper's and differential amplifier's fits started from the first cut's zeros (220 and 40 ns), far from the built pairs, and they now start from the built pairs (zeros near 60 and 550 ns). The cascoded shaper also has parasitic poles of its own above some 150 MHz that the fitted form leaves out, so the shaper's and differential amplifier's fits end at 150 MHz instead of 300 MHz (model_agreement in the clean-clone CI run of 1934778 is 0.30 to 1.22%).
 
 **Garbled figures read as missing.** The project's log reader skipped a line such as `enc_e = nan`, so a garbled figure was reported as never printed, and two scripts (the datasheet's tables and the trim plot) each grew their own parser to catch it (found on reading the change). The reader now keeps such a value as not a number, which `figure` refuses by name, and both scripts use it.
 
