@@ -18,8 +18,8 @@ xm2 outp inn sn vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.02p as=2.04p pd=6.68u ps=
 * The long pair of the two. Its zero cancels the chamber tail's slow part, so its DC gain is high
 * and sets the restorer's loop gain.
 xr1 sp sn vss rppd w=1u l=56.1u b=0 $ 14.5 kOhm DC degeneration, about 2.9 times 2/gm with the pair's output resistance
-xr2 sp zero vss rppd w=1u l=34.6u b=0 $ 8.8 kOhm, sets the zero-to-pole ratio near 1.7
-xc1 zero sn cap_cmim w=129.3u l=129.3u $ 25 pF, zero at 540 ns and pole at 320 ns
+xr2 sp zero vss rppd w=1u l=33.2u b=0 $ 8.6 kOhm, sets the zero-to-pole ratio near 1.7
+xc1 zero sn cap_cmim w=141.8u l=141.8u $ 30 pF, zero near 620 ns and pole near 360 ns
 
 * Load the outputs
 xmloadp outp pbias vdd vdd sg13_lv_pmos w=140u l=1u ng=14 ad=23.8p as=27.2p pd=144.8u ps=165.4u $ 70 uA, most of the tail current

@@ -49,9 +49,11 @@ xmcasn outn casgate dn vss sg13_lv_nmos w=64u l=0.5u ng=8 ad=10.88p as=13.6p pd=
 
 * Cancel the ion tail
 * The short pair of the two: it cancels the tail's fast part, and the differential amplifier's pair the slow part.
-xr1 sp sn vss rppd w=1u l=79.85u b=0 $ 21 kOhm DC degeneration, zero at 62 ns with c1
-xr2 sp zero vss rppd w=1u l=1u b=0 $ short, so the pole is c1 times 2/gm, 4 ns
-xc1 zero sn cap_cmim w=43.57u l=43.57u $ 2.8 pF, as large as the 4 ns pole allows, for gain
+* Both pairs are placed against the chamber current as it runs on past 1 us, because twenty hits at
+* 5 MHz sum each hit's residual over 4 us; the shift at ff_hot trades against the undershoot.
+xr1 sp sn vss rppd w=1u l=94.2u b=0 $ 24 kOhm DC degeneration, zero at 66 ns with c1
+xr2 sp zero vss rppd w=4u l=1u b=0 $ 0.08 kOhm, so the pole is c1 times 2/gm, 3.5 ns
+xc1 zero sn cap_cmim w=42.3u l=42.3u $ 2.6 pF, sets the pair's gain in band
 
 * Load the outputs
 xmloadp outp pbias vdd vdd sg13_lv_pmos w=50u l=2u ng=20 ad=8.5p as=9.35p pd=56.8u ps=67.5u $ supplies the tail current; small, for a fast output

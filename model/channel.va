@@ -16,27 +16,27 @@ module front_end(in, noise, shaped);
     electrical drawn, preamp, shaper1, shaper2, shaper3, diffamp1, correction;
 
     // Preamplifier: input impedance r_in + s l_in, current gain, output pole
-    parameter real r_in = 25 from (0:inf);
-    parameter real l_in = 0 from [0:inf);
-    parameter real gain = 1.0;
-    parameter real tau_preamp = 1e-9 from (0:inf);
+    parameter real r_in = 23 from (0:inf);
+    parameter real l_in = 28e-9 from [0:inf);
+    parameter real gain = -0.99;
+    parameter real tau_preamp = 0.9e-9 from (0:inf);
 
     // Shaper: transresistance, three poles, tail-cancelling zero
-    parameter real r_shaper = 30e3;
-    parameter real tau_shaper1 = 8.6e-9 from (0:inf);
-    parameter real tau_shaper2 = 7e-9 from (0:inf);
-    parameter real tau_shaper3 = 8.6e-9 from (0:inf);
-    parameter real tau_tail = 220e-9 from (0:inf);
+    parameter real r_shaper = -16e3;
+    parameter real tau_shaper1 = 21e-9 from (0:inf);
+    parameter real tau_shaper2 = 3.5e-9 from (0:inf);
+    parameter real tau_shaper3 = 1.8e-9 from (0:inf);
+    parameter real tau_tail = 66e-9 from (0:inf);
 
     // Differential amplifier: gain, two poles, zero
-    parameter real gain_diffamp = 5.0;
-    parameter real tau_diffamp1 = 8e-9 from (0:inf);
-    parameter real tau_diffamp2 = 8.6e-9 from (0:inf);
-    parameter real tau_zero = 40e-9 from (0:inf);
+    parameter real gain_diffamp = 2.2;
+    parameter real tau_diffamp1 = 360e-9 from (0:inf);
+    parameter real tau_diffamp2 = 4.7e-9 from (0:inf);
+    parameter real tau_zero = 620e-9 from (0:inf);
 
     // Restorer: loop time constant and the first stage's clip level
-    parameter real tau_restorer = 70e-6 from (0:inf);
-    parameter real v_clip = 0.07 from (0:inf);
+    parameter real tau_restorer = 120e-6 from (0:inf);
+    parameter real v_clip = 0.045 from (0:inf);
 
     real signal_current, tail_out, zero_out;
 

@@ -86,8 +86,8 @@ def fit_chain(bench):
     s = 2j * np.pi * frequency
     input_pole = 1 / (1 + s * r_in * bench.detector + s * s * l_in * bench.detector)
     preamp_fit, preamp_error = fit_response(frequency, preamp / input_pole, [], [1e-9], PREAMP_BAND)
-    shaper_fit, shaper_error = fit_response(frequency, shaper / preamp, [60e-9], [23e-9, 4e-9, 2e-9], SHAPER_BAND)
-    diffamp_fit, diffamp_error = fit_response(frequency, diffamp / shaper, [550e-9], [330e-9, 4.5e-9], DIFFAMP_BAND)
+    shaper_fit, shaper_error = fit_response(frequency, shaper / preamp, [66e-9], [21e-9, 3.5e-9, 1.8e-9], SHAPER_BAND)
+    diffamp_fit, diffamp_error = fit_response(frequency, diffamp / shaper, [620e-9], [360e-9, 4.7e-9], DIFFAMP_BAND)
     log(f"input {r_in:.2f} Ohm, {1e9 * l_in:.2f} nH; fit errors preamplifier {100 * preamp_error:.1f}%, "
         f"shaper {100 * shaper_error:.1f}%, differential amplifier {100 * diffamp_error:.1f}%")
 

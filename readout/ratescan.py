@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .chamber import FALL, LENGTH, RAMP, TZERO, chamber_pulse
+from .chamber import NORM, RAMP, TZERO, chamber_pulse
 from .measure import rising_edges
 from .ngspice import SpiceError
 from .records import CORNERS, ROOT, fitted_model, model_session, note, write_csv
@@ -31,11 +31,20 @@ SAMPLE_STEP = 50e-9
 QUIET_BEFORE = 400e-9
 QUIET_AFTER = 50e-9
 
-# Sample one pulse at five points on its rise, then in steps of 10% in t + 1.5 ns. Linear
-# interpolation of the 1/(t + 1.5 ns) head and tail then errs by about 0.1% at most.
+# Sample one hit at five points on its rise, then in steps of 10% in t + 1.5 ns until the next
+# hit starts, whose finer points then serve the older tails as well. Linear interpolation errs by
+# 0.23% of the current at most on the tails, and by about 1% of one hit's peak on a rise.
 HEAD_POINTS = 5
 TAIL_RATIO = 1.1
 MERGE = 10e-12
+
+# Carry the settled tails as a sum of exponentials, 1/x = integral of exp(u - x e^u) du by the
+# trapezoid rule in steps of 0.5 in u. The sum is checked to stay within 1e-6 of 1/x from 2 ns to
+# the end of the train, so the current of a train errs by at most 1e-6 of itself.
+TAIL_ERROR = 1e-6
+TAIL_STEP = 0.5
+TAIL_CHECKS = 20000
+TAIL_BLOCK = 50000
 
 # Set up the runs
 CHUNK = 4000
@@ -61,12 +70,35 @@ def check_times(values, name):
 
 # Build the detector current
 
-def pulse_times():
-    """Delays at which one hit's current is sampled for the pwl source."""
+def pulse_times(length):
+    """Delays shorter than length at which one hit's current is sampled for the pwl source."""
+    if not length > 0:
+        raise MeasurementError("a hit needs a positive length to sample")
     head = np.linspace(0, RAMP, HEAD_POINTS)
-    steps = int(np.ceil(np.log((LENGTH + TZERO) / (RAMP + TZERO)) / np.log(TAIL_RATIO)))
-    tail = (RAMP + TZERO) * ((LENGTH + TZERO) / (RAMP + TZERO)) ** (np.arange(1, steps + 1) / steps) - TZERO
-    return np.concatenate([head, tail, [LENGTH + FALL]])
+    steps = int(np.ceil(np.log((length + TZERO) / (RAMP + TZERO)) / np.log(TAIL_RATIO)))
+    tail = (RAMP + TZERO) * TAIL_RATIO ** np.arange(1, steps + 1) - TZERO
+    delays = np.concatenate([head, tail])
+    return delays[delays < length]
+
+
+def tail_terms(longest):
+    """Rates (1/s) and weights of exponentials that sum to 1/x for x from 2 ns up to longest."""
+    shortest = RAMP + TZERO
+    if not longest > shortest:
+        raise MeasurementError(f"the tails must run longer than {1e9 * shortest:g} ns")
+
+    # Place the nodes so that each cut end adds at most a tenth of the error
+    low = np.log(0.1 * TAIL_ERROR / longest)
+    high = np.log(np.log(10 / TAIL_ERROR) / shortest)
+    rates = np.exp(np.arange(low, high + TAIL_STEP, TAIL_STEP))
+    weights = TAIL_STEP * rates
+
+    # Check the sum over the whole range
+    spans = np.geomspace(shortest, longest, TAIL_CHECKS)
+    error = np.abs(spans * (np.exp(-np.outer(spans, rates)) @ weights) - 1).max()
+    if not error <= TAIL_ERROR:
+        raise MeasurementError(f"the exponentials miss 1/x by {error:.3g}, more than {TAIL_ERROR:g}")
+    return rates, weights
 
 
 def poisson_hits(rate, stop, seed):
@@ -94,12 +126,20 @@ def count_window(hits, start):
 
 
 def train_current(hits, charge, stop):
-    """Time points and detector current of a train of hits up to stop."""
+    """Time points and detector current of a train of hits up to stop, every hit's tail running on."""
     hits = check_times(hits, "hit times")
     if len(hits) and (hits[0] < 0 or hits[-1] >= stop):
         raise MeasurementError("every hit must fall between 0 and the end of the train")
-    delays = pulse_times()
-    points = np.round((hits[:, None] + delays[None, :]).ravel(), 13)
+    if not charge > 0 or not np.isfinite(charge):
+        raise MeasurementError("the charge of a hit must be positive")
+
+    # Sample each hit up to the next
+    delays = pulse_times(stop)
+    room = np.diff(np.append(hits, stop))
+    counts = np.maximum(np.searchsorted(delays, room), HEAD_POINTS)
+    counts = np.minimum(counts, len(delays))
+    order = np.arange(counts.sum()) - np.repeat(np.cumsum(counts) - counts, counts)
+    points = np.repeat(hits, counts) + delays[order]
     points = np.unique(np.concatenate([[0.0, stop], points[points < stop]]))
 
     # Drop points within 10 ps of the one before, which ngspice cannot step between
@@ -109,10 +149,31 @@ def train_current(hits, charge, stop):
     if len(points) > 2 and points[-1] - points[-2] <= MERGE:
         points = np.delete(points, -2)
 
+    # Add the hits still rising one by one
+    settled = np.searchsorted(hits, points - RAMP, side="right")
+    started = np.searchsorted(hits, points, side="right")
     current = np.zeros_like(points)
-    for hit in hits:
-        first, last = np.searchsorted(points, [hit, hit + LENGTH + FALL])
-        current[first:last + 1] += chamber_pulse(points[first:last + 1] - hit, charge)
+    for offset in range(int((started - settled).max(initial=0))):
+        rising = settled + offset < started
+        current[rising] += chamber_pulse(points[rising] - hits[settled[rising] + offset], charge)
+    if not settled.any():
+        return points, current
+
+    # Carry the settled tails from hit to hit
+    rates, weights = tail_terms(stop + TZERO)
+    decays = np.exp(-np.outer(np.diff(hits), rates))
+    carried = np.ones((len(hits), len(rates)))
+    for index in range(1, len(hits)):
+        carried[index] += carried[index - 1] * decays[index - 1]
+
+    # Decay them from the last settled hit to each point
+    for first in range(0, len(points), TAIL_BLOCK):
+        part = slice(first, first + TAIL_BLOCK)
+        latest = settled[part] - 1
+        used = latest >= 0
+        since = points[part][used] - hits[latest[used]] + TZERO
+        tails = (carried[latest[used]] * np.exp(-np.outer(since, rates))) @ weights
+        current[part][used] += charge / NORM * tails
     return points, current
 
 
@@ -213,13 +274,18 @@ def baseline(time, shaped, samples, peak, charge):
 
 # Run the model
 
+def detector_cards(source, sources):
+    """Cards that draw the current of a written pwl chain out of node in."""
+    if not sources >= 1:
+        raise MeasurementError("the pwl chain holds no source")
+    return [f".include {source}", "vchain chain0 0 0", f"gdetector in 0 chain{sources} 0 1e-6"]
+
+
 def deck(path, cards, source, sources, threshold):
     Path(path).write_text("\n".join([
         "Rate scan: chamber hits on the channel model",
         f".include {cards}",
-        f".include {source}",
-        "vchain chain0 0 0",
-        f"gdetector in 0 chain{sources} 0 1e-6",
+        *detector_cards(source, sources),
         f"cdetector in 0 {DETECTOR:.6g}",
         "vnoise noise 0 0",
         "nfront in noise shaped front",

@@ -10,10 +10,10 @@ import numpy as np
 from scipy.optimize import curve_fit, nnls
 from scipy.special import erfc
 
-from .chamber import FALL, LENGTH, NORM, RAMP, TZERO
 from .measure import rising_edges
 from .model_bench import HIT as MODEL_HIT
 from .model_fit import pulse_peak
+from .ratescan import detector_cards, train_current, write_source
 from .records import CORNERS, ROOT, fitted_model, model_session, note, read_csv, simulate, write_csv
 from .waveform import MeasurementError, figure, read_figures
 
@@ -312,18 +312,27 @@ def zero_scan(session, corner):
     return rows, measured
 
 
+def hit_cards(path, hits, charge, stop):
+    """Write the chamber current of hits of charge fC to path; the cards that draw it from node in.
+
+    Every hit's current runs on to the end of the run under the later ones, so the train is a pwl
+    chain as in the rate scan.
+    """
+    charge = _positive(charge, "charge")
+    points, current = train_current(hits, 1e-15 * charge, stop)
+    return detector_cards(path, write_source(path, points, current))
+
+
 def scurve(session, corner, charge):
     """Efficiency against threshold for a train of hits of one charge."""
     thresholds = np.clip(charge * corner.gain + SCURVE_SIGMAS * corner.rms, 0.5 * corner.rms, None)
     thresholds = np.unique(np.round(thresholds, 7))
     hits = FIRST_HIT + SPACING * np.arange(HITS)
-    # Repeat the chamber's hit every SPACING: a sawtooth in microseconds gives the time since the hit.
-    body = [f"venvelope envelope 0 pulse(0 1 {FIRST_HIT:.6g} {RAMP:.6g} {FALL:.6g} {LENGTH - RAMP:.6g} {SPACING:.6g})",
-            f"vsince since 0 pulse(0 {1e6 * SPACING:.6g} {FIRST_HIT:.6g} {SPACING - 1e-12:.6g} 1p 0 {SPACING:.6g})",
-            f"bhit in 0 i = {charge * 1e-15 / NORM:.6g} * v(envelope) / (v(since) * 1e-6 + {TZERO:.6g})",
+    stop = hits[-1] + SPACING
+    body = [*hit_cards(corner.folder / f"scurve_{charge:g}fc.pwl", hits, charge, stop),
             *noise_sources(corner), *comparators(thresholds)]
     deck = model_deck(corner, body, f"Model S-curve at {charge:g} fC")
-    time_points = run_model(session, corner, f"scurve_{charge:g}fc.cir", deck, hits[-1] + SPACING, len(thresholds))
+    time_points = run_model(session, corner, f"scurve_{charge:g}fc.cir", deck, stop, len(thresholds))
     rows = []
     for index, level in enumerate(thresholds):
         edges = rising_edges(time_points, session.vector(f"out{index}"), 0.6)

@@ -5,8 +5,9 @@ from scipy.integrate import quad
 
 from readout import ratescan
 from readout.chamber import NORM
-from readout.ratescan import (baseline, bench_peak, chamber_pulse, count_window, efficiency, lone_pulse,
-                              poisson_hits, pulse_times, quiet_samples, rising_edges, train_current, write_source)
+from readout.ratescan import (baseline, bench_peak, chamber_pulse, count_window, detector_cards, efficiency,
+                              lone_pulse, poisson_hits, pulse_times, quiet_samples, rising_edges, tail_terms,
+                              train_current, write_source)
 from readout.waveform import MeasurementError
 
 CHARGE = 50e-15
@@ -44,34 +45,116 @@ def test_pulse_holds_its_charge_in_the_first_microsecond():
     assert chamber_pulse(-1e-9, CHARGE) == 0
     assert chamber_pulse(0.25e-9, CHARGE) == pytest.approx(0.5 * CHARGE / NORM / 1.75e-9)
     assert chamber_pulse(0.5e-9, CHARGE) == pytest.approx(CHARGE / NORM / 2e-9)
-    assert chamber_pulse(1.005e-6, CHARGE) == pytest.approx(0.5 * CHARGE / NORM / (1.005e-6 + 1.5e-9))
-    assert chamber_pulse(1.02e-6, CHARGE) == 0
 
 
-def test_pulse_grid_keeps_the_charge():
-    delays = pulse_times()
-    assert delays[0] == 0 and delays[-1] == pytest.approx(1.01e-6)
-    assert np.all(np.diff(delays) > 0)
+def test_pulse_runs_on_after_the_first_microsecond():
+    assert chamber_pulse(1.005e-6, CHARGE) == pytest.approx(CHARGE / NORM / (1.005e-6 + 1.5e-9))
+    assert chamber_pulse(1.02e-6, CHARGE) == pytest.approx(CHARGE / NORM / (1.02e-6 + 1.5e-9))
+    assert chamber_pulse(1e-3, CHARGE) == pytest.approx(CHARGE / NORM / (1e-3 + 1.5e-9))
+    assert charge_between(1e-6, 10e-6) == pytest.approx(CHARGE / NORM * np.log(10.0015 / 1.0015), rel=1e-6)
+
+
+def test_pulse_grid_steps_10_percent_up_to_its_length():
+    delays = pulse_times(1e-6)
+    assert delays[0] == 0 and delays[-1] < 1e-6 <= 1.1 * (delays[-1] + 1.5e-9) - 1.5e-9
     assert np.count_nonzero(delays <= 0.5e-9) == 5
+    assert np.diff(delays[:5]) == pytest.approx(np.full(4, 0.125e-9))
+    assert np.diff(np.log(delays[4:] + 1.5e-9)) == pytest.approx(np.full(len(delays) - 5, np.log(1.1)))
+    assert len(pulse_times(10e-6)) == len(delays) + 24
     sampled = np.trapezoid(chamber_pulse(delays, CHARGE), delays)
-    assert sampled == pytest.approx(charge_between(0, 1.01e-6), rel=3e-3)
+    assert sampled == pytest.approx(charge_between(0, delays[-1]), rel=3e-3)
+
+
+def test_pulse_grid_refuses_a_length_that_is_not_positive():
+    for length in (0, -1e-6, np.nan):
+        with pytest.raises(MeasurementError):
+            pulse_times(length)
+
+
+# Carry the tails as exponentials
+def test_tail_terms_hold_1_over_x_within_their_error():
+    rates, weights = tail_terms(20e-3)
+    spans = np.exp(np.random.default_rng(3).uniform(np.log(2e-9), np.log(20e-3), 5000))
+    assert ratescan.TAIL_ERROR == 1e-6
+    assert np.abs(spans * (np.exp(-np.outer(spans, rates)) @ weights) - 1).max() < 1e-6
+    assert (np.exp(-1e-6 * rates) @ weights) == pytest.approx(1e6, rel=1e-6)
+    assert np.all(rates > 0) and np.all(weights > 0)
+
+
+def test_tail_terms_refuse_a_short_range_or_a_coarse_rule(monkeypatch):
+    for longest in (1.9e-9, -1e-6, np.nan):
+        with pytest.raises(MeasurementError):
+            tail_terms(longest)
+    monkeypatch.setattr(ratescan, "TAIL_STEP", 1.0)
+    with pytest.raises(MeasurementError, match="miss 1/x"):
+        tail_terms(1e-3)
 
 
 # Sum the hits of a train
-def test_train_is_the_sum_of_its_hits():
+def direct_sum(points, hits):
+    return sum(chamber_pulse(points - hit, CHARGE) for hit in hits)
+
+
+def test_train_is_the_sum_of_its_running_hits():
     hits = np.array([1e-6, 1.3e-6, 5e-6])
     points, current = train_current(hits, CHARGE, 8e-6)
-    expected = sum(chamber_pulse(points - hit, CHARGE) for hit in hits)
-    assert current == pytest.approx(expected, rel=1e-9, abs=1e-15)
+    assert current == pytest.approx(direct_sum(points, hits), rel=1e-6, abs=1e-15)
     assert points[0] == 0 and points[-1] == 8e-6
     assert np.all(np.diff(points) > ratescan.MERGE)
-    assert np.trapezoid(current, points) == pytest.approx(3 * charge_between(0, 1.01e-6), rel=3e-3)
+    assert current[-1] == pytest.approx(CHARGE / NORM * sum(1 / (8e-6 - hit + 1.5e-9) for hit in hits), rel=1e-6)
+    assert current[points < 1e-6] == pytest.approx(0, abs=0)
+    charge = sum(charge_between(0, 8e-6 - hit) for hit in hits)
+    assert np.trapezoid(current, points) == pytest.approx(charge, rel=3e-3)
+
+
+def test_lone_tail_runs_to_the_end_of_the_train():
+    points, current = train_current(np.array([1e-6]), CHARGE, 100e-6)
+    late = points > 3e-6
+    assert current[late] == pytest.approx(CHARGE / NORM / (points[late] - 1e-6 + 1.5e-9), rel=1e-6)
+    assert np.count_nonzero(late) == pytest.approx(np.log(99 / 2) / np.log(1.1), abs=2)
+    assert train_current(np.array([]), CHARGE, 1e-6)[1] == pytest.approx([0, 0], abs=0)
+    points, current = train_current(np.array([0.1e-9]), CHARGE, 0.3e-9)
+    assert current == pytest.approx(chamber_pulse(points - 0.1e-9, CHARGE), rel=1e-12)
+
+
+def test_dense_train_matches_the_direct_sum():
+    hits = poisson_hits(10e6, 100e-6, 4)
+    points, current = train_current(hits, CHARGE, 101e-6)
+    expected = np.zeros_like(points)
+    for hit in hits:
+        first = np.searchsorted(points, hit)
+        expected[first:] += chamber_pulse(points[first:] - hit, CHARGE)
+    assert current == pytest.approx(expected, rel=1e-6, abs=1e-15)
+    assert len(points) < 50 * len(hits)
+
+
+def test_train_points_follow_the_newest_hit():
+    hits = np.array([1e-6, 1.3e-6, 5e-6])
+    points, current = train_current(hits, CHARGE, 8e-6)
+    newest = hits[np.searchsorted(hits, points[:-1], side="right") - 1]
+    since = points[:-1] - newest
+    tail = since >= 0.5e-9
+    assert np.all(np.diff(points)[tail] <= 0.1 * (since[tail] + 1.5e-9) * (1 + 1e-9))
+
+    # Interpolate between the points as ngspice does
+    middle = 0.5 * (points[1:] + points[:-1])
+    error = np.interp(middle, points, current) - direct_sum(middle, hits)
+    inside = middle > hits[0]
+    tail = (middle - hits[np.searchsorted(hits, middle) - 1] > 0.5e-9) & inside
+    assert np.abs(error[tail] / direct_sum(middle[tail], hits)).max() == pytest.approx(0.00227, abs=2e-5)
+    assert np.abs(error[inside & ~tail]).max() < 0.0062 * CHARGE / NORM / 2e-9
 
 
 def test_train_refuses_garbled_hits():
     for hits in ([2e-6, 1e-6], [1e-6, np.nan], [-1e-6, 1e-6], [1e-6, 9e-6], None):
         with pytest.raises(MeasurementError):
             train_current(hits, CHARGE, 8e-6)
+
+
+def test_train_refuses_a_garbled_charge_or_length():
+    for charge, stop in ((0, 8e-6), (-CHARGE, 8e-6), (np.nan, 8e-6), (np.inf, 8e-6), (CHARGE, np.nan)):
+        with pytest.raises(MeasurementError):
+            train_current([1e-6, 2e-6], charge, stop)
 
 
 # Draw seeded trains
@@ -135,6 +218,18 @@ def test_source_chain_refuses_garbled_currents(tmp_path):
                           (points, np.zeros(10)), (points + 1e-9, np.zeros(11)), (None, np.zeros(11))):
         with pytest.raises(MeasurementError):
             write_source(path, time, current)
+
+
+def test_source_chain_of_a_train_draws_its_current(tmp_path):
+    hits = np.array([1e-6, 1.3e-6, 5e-6])
+    points, current = train_current(hits, CHARGE, 8e-6)
+    path = tmp_path / "train.pwl"
+    sources = write_source(path, points, current)
+    assert detector_cards(path, sources) == [f".include {path}", "vchain chain0 0 0", "gdetector in 0 chain1 0 1e-6"]
+    total = sum(np.interp(7e-6, times, values) for times, values in read_chain(path))
+    assert 1e-6 * total == pytest.approx(CHARGE / NORM * sum(1 / (7e-6 - hit + 1.5e-9) for hit in hits), rel=3e-3)
+    with pytest.raises(MeasurementError):
+        detector_cards(path, 0)
 
 
 # Find rising edges

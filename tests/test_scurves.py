@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 from scipy.special import erfc
 
-from readout.scurves import (fired, fit_scurve, fit_sources, rate_fit, read_spectrum, rice, rice_rate, rising_edges,
-                             threshold_for)
+from readout.chamber import NORM
+from readout.scurves import (fired, fit_scurve, fit_sources, hit_cards, rate_fit, read_spectrum, rice, rice_rate,
+                             rising_edges, threshold_for)
 from readout.waveform import MeasurementError
 
 WHITE = np.linspace(0.0, 1e6, 1001)
@@ -252,6 +253,51 @@ def test_fired_without_edges():
 def test_fired_refuses_nan(edges, hits):
     with pytest.raises(MeasurementError):
         fired(edges, hits, 8.0)
+
+
+# Draw the S-curve's hits
+HITS = 20e-6 + 2e-6 * np.arange(5)
+
+
+def chain_current(path, time):
+    """Current in amperes that a written pwl chain draws at a time."""
+    total, rows = 0.0, None
+    for line in path.read_text().splitlines():
+        if line.startswith("vchunk"):
+            rows = []
+        elif line.startswith("+ )"):
+            times, values = np.array(rows).T
+            total += np.interp(time, times, values)
+        elif line.startswith("+"):
+            rows.append([float(word) for word in line[1:].split()])
+    return 1e-6 * total
+
+
+def test_hit_cards_draw_every_tail_to_the_end(tmp_path):
+    path = tmp_path / "scurve.pwl"
+    cards = hit_cards(path, HITS, 5.0, HITS[-1] + 2e-6)
+    assert cards == [f".include {path}", "vchain chain0 0 0", "gdetector in 0 chain1 0 1e-6"]
+    tails = 5e-15 / NORM / (1e-6 + 2e-6 * np.arange(5) + 1.5e-9)
+    assert chain_current(path, HITS[-1] + 1e-6) == pytest.approx(tails.sum(), rel=3e-3)
+    assert chain_current(path, HITS[2] - 1e-9) == pytest.approx(5e-15 / NORM * (1 / 4.0005e-6 + 1 / 2.0005e-6), rel=3e-3)
+    assert chain_current(path, HITS[0] - 1e-9) == 0
+
+
+def test_hit_cards_follow_the_charge(tmp_path):
+    hit_cards(tmp_path / "five.pwl", HITS, 5.0, HITS[-1] + 2e-6)
+    hit_cards(tmp_path / "twenty.pwl", HITS, 20.0, HITS[-1] + 2e-6)
+    for time in (HITS[1] + 0.5e-9, HITS[3] + 1.7e-6):
+        assert chain_current(tmp_path / "twenty.pwl", time) == pytest.approx(
+            4 * chain_current(tmp_path / "five.pwl", time), rel=1e-9)
+
+
+@pytest.mark.parametrize("hits, charge, stop", [
+    (HITS, float("nan"), 30e-6), (HITS, 0.0, 30e-6), (HITS, -5.0, 30e-6), (HITS, "five", 30e-6),
+    (HITS[::-1], 5.0, 30e-6), (HITS, 5.0, 25e-6), (None, 5.0, 30e-6), (HITS, 5.0, float("nan")),
+])
+def test_hit_cards_refuse_a_garbled_train(tmp_path, hits, charge, stop):
+    with pytest.raises(MeasurementError):
+        hit_cards(tmp_path / "scurve.pwl", hits, charge, stop)
 
 
 # Fit the S-curve

@@ -4,8 +4,8 @@
 
 * Set the hit; pass qin and tau_in with --param
 .param qin=50e-15 tau_in=1n
-.param tstart=100n rise=0.5n tail=1.5n tcut=1u fall=10n
-.param norm={1 - tail/rise*ln(1 + rise/tail) + ln((tcut + tail)/(rise + tail))}
+.param tstart=100n rise=0.5n tail=1.5n length=1u
+.param norm={1 - tail/rise*ln(1 + rise/tail) + ln((length + tail)/(rise + tail))}
 .csparam charge={qin}
 
 * Power each block from its own source
@@ -21,7 +21,8 @@ isinkp inp 0 25u
 isinkn inn 0 25u
 
 * Shape the chamber current in microamperes, then the preamplifier input pole
-bchamber chamber 0 v={1e6*qin/norm*min(max((time - tstart)/rise, 0), 1)*min(max((tstart + tcut + fall - time)/fall, 0), 1)/(max(time - tstart, 0) + tail)}
+* The current runs on to the end of the run; its first 1 us holds the charge.
+bchamber chamber 0 v={1e6*qin/norm*min(max((time - tstart)/rise, 0), 1)/(max(time - tstart, 0) + tail)}
 rpole chamber pole 1k
 cpole pole 0 {max(tau_in, 1e-14)/1k}
 gdetector inp 0 pole 0 1u
