@@ -36,8 +36,9 @@ which calls `python3 -m readout.crossings`. For each bench and crossing it runs 
 | B | 608f14d | 2026-12-23 | `python3 -m readout.crossings` | 20 of 24 runs gave their figures. Startup failed at every crossing (2, 4, 4 and 2 of 5 samples). |
 | C | 69b41cc, 35afc85 | 2026-12-23 | `python3 -m readout.crossings --bench discriminator_trip` at 69b41cc, `--bench startup` at 35afc85 | 8 of 8 runs gave their figures. Every startup sample settles and gives one pulse, with no chatter. |
 | D | 3babe3b | 2026-12-23 | `python3 -m readout.crossings --bench shaper_pulse,blr_block,startup` and `--bench preamp_block`; `signoff sim crossings/channel.toml trim --corner CROSSING --samples 40 --seed 1` at the three hot crossings; `signoff sim crossings/channel.toml rate` at ss_cold_bcs and ss_low_hot_wcs; `blr_block --at offset=-3e-6,3e-6 --at step=0` at ff_low_hot_wcs, ss_low_hot_wcs and ff_hot | 16 of 16 block runs, 3 trim runs, 2 rate runs and 3 restorer operating points gave their figures. Every startup sample settles, within 886.7 µs, and gives one pulse. |
+| E | afacc26 | 2026-12-24 | `signoff sim crossings/channel.toml BENCH --corner CROSSING` with BENCH rate, shaper_pulse and startup at the four crossings, and trim with `--samples 40 --seed 1` at the three hot crossings | 12 bench runs and 3 trim runs gave their figures. Every startup sample settles, within 846.4 µs, and gives one pulse. |
 
-Run D was made in a clean worktree of 3babe3b, which has the unipolar pulse shape, the three-stage restorer and the discriminator with 8 kΩ loads (E9 of the design review). Runs A and B were made in a clean export of the commit with the work tree's `crossings/channel.toml` and `readout/crossings.py`, because the work tree held uncommitted edits of other blocks at the time. Run A has the first discriminator, whose hysteresis is steered from the output. Run B has the discriminator with the cross-coupled hysteresis pair on the input stage's loads and the trim DAC with its centring units split. The preamplifier, shaper, restorer and balance benches printed the same figures in both runs.
+Run E was made on afacc26, whose shaper and differential amplifier pairs are placed against the chamber current as it runs on past 1 µs, with no other edits of the circuits in the work tree. Run D was made in a clean worktree of 3babe3b, which has the unipolar pulse shape, the three-stage restorer and the discriminator with 8 kΩ loads (E9 of the design review). Runs A and B were made in a clean export of the commit with the work tree's `crossings/channel.toml` and `readout/crossings.py`, because the work tree held uncommitted edits of other blocks at the time. Run A has the first discriminator, whose hysteresis is steered from the output. Run B has the discriminator with the cross-coupled hysteresis pair on the input stage's loads and the trim DAC with its centring units split. The preamplifier, shaper, restorer and balance benches printed the same figures in both runs.
 
 ## Results by block
 
@@ -58,6 +59,10 @@ Run D was made in a clean worktree of 3babe3b, which has the unipolar pulse shap
 | Whole channel start-up, run D | yes | all 20 samples settle in 12 to 887 µs, give one pulse for the 20 fC hit, and do not rise while the baseline settles. The hold nodes end 0.15 V apart at most (0.1475 V, ff_low_hot_wcs), and their mean within 20 mV of its target. |
 | Trim, seed 1, run D | yes | worst trimmed offset 0.491 fC at ff_low_hot_wcs, 0.495 fC at ss_low_hot_wcs and 0.416 fC at ff_low_hot_bcs (40 samples each); E9's sample 10030 reads 0.042 fC. The plan's aim of 0.4 fC is missed at all three (listed as trim_crossings). |
 | Rate, run D | yes | baseline_shift 0.144 to 0.169 fC at ss_cold_bcs and 0.400 to 0.426 fC at ss_low_hot_wcs at 0, 56 and 100 pF, 20 pulses each. |
+| Shaper and differential amplifier, run E | yes | peaking 9.9 to 12.7 ns, width 27.0 to 35.7 ns, undershoot 6.9 to 7.5% of the peak (above the plan's 6%, listed as undershoot_budget). The tail residual is 0.073 to 0.089%, inside the plan's 0.1%. The gain is 2.32 mV/fC at ff_low_hot_bcs. |
+| Rate, run E | yes | baseline_shift 0.454 to 0.476 fC at ff_low_hot_bcs, 0.366 to 0.384 fC at ss_cold_bcs, 0.223 to 0.243 fC at ss_low_hot_wcs and 0.169 to 0.187 fC at ff_low_hot_wcs, at 0, 56 and 100 pF, 20 pulses each. Above the plan's 0.4 fC at ff_low_hot_bcs (listed as baseline_shift_budget). |
+| Whole channel start-up, run E | yes | all 20 samples settle in 76 to 846 µs and give one pulse for the 20 fC hit; one sample at ff_low_hot_wcs rises once while the baseline settles, which startup_clean allows. |
+| Trim, seed 1, run E | yes | worst trimmed offset 0.411 fC at ff_low_hot_wcs and ss_low_hot_wcs and 0.407 fC at ff_low_hot_bcs (40 samples each), inside 0.5 fC and above the plan's 0.4 fC (listed as trim_crossings). |
 
 ## Locked rows at the crossings
 
@@ -70,6 +75,8 @@ Run C was made on the final discriminator (326ac6d and later, schematics) in the
 In run D the startup rows and startup_clean are met at every crossing, with the longest settle 886.7 µs at ss_low_hot_wcs (sample 4), where τ is longest; at ff_low_hot_wcs it is 702.7 µs, inside the 800 µs aimed at there (E5 of the design review). baseline_shift is met at ss_cold_bcs and ss_low_hot_wcs (at most 0.426 fC), and trimmed_offset and trim_range are met at the three hot crossings on the seed 1 draw, the trimmed offset with a margin of 5 to 17%.
 
 The trimmed offset drifts upwards at the low supply when it is hot: the mean drift from the 27 C trim is +0.22 fC at ff_low_hot_wcs and ss_low_hot_wcs and +0.11 fC at ff_low_hot_bcs, against −0.06 fC at ff_hot (trim bench, clean-clone CI run of 1934778). For the worst sample at ff_low_hot_wcs (10028, +0.36 fC of drift) the search was re-run at 85 C with the pulse and the discriminator each at 1.14 V or 1.26 V: with the discriminator at 1.26 V the pulse recorded at 1.14 V gives +0.38 fC against +0.19 fC for the pulse recorded at 1.26 V, and the discriminator at 1.14 V adds another 0.11 fC. The channel's gain falls from 2.76 to 2.51 mV/fC between 1.26 and 1.14 V at 85 C in that sample. An AC run of the same sample puts most of that in the shaper: at 10 MHz its transimpedance is 41.3 kΩ at 1.14 V against 44.4 kΩ at 1.26 V (−7%), the differential amplifier adds −2.4% and the preamplifier nothing. The shaper's PMOS loads sit only 0.05 V above their saturation voltage at 1.14 V (0.08 V at 1.26 V), and their output conductance rises from 14.1 to 18.6 µS, which accounts for about half of the shaper's fall; no other device of the preamplifier, shaper or differential amplifier changes its saturation state between the two supplies (operating points and AC of that sample, scratch decks that were not kept). Giving those loads more headroom moves the shaper's output common mode, which the pulse shape and the differential amplifier's headroom rest on, so it was not done here.
+
+In run E, on the pairs placed against the running chamber current, the startup rows and startup_clean are met at every crossing, with the longest settle 846.4 µs at ss_low_hot_wcs (sample 4) and 673.2 µs at ff_low_hot_wcs. baseline_shift is met at every crossing, with its smallest margin at ff_low_hot_bcs (0.476 fC at 0 pF), where the passives' RC is shortest against the chamber's fixed 1.5 ns. trimmed_offset and trim_range are met at the three hot crossings on the seed 1 draw, with the worst trimmed offset at 0.411 fC.
 
 The restorer's τ spreads from 110 to 201 µs over the crossings. A first-stage tail current that rises with temperature would narrow it; it was not tried, because τ is inside 60 to 130 µs at the sign-off corners and every start-up sample at the crossings settles within 887 µs.
 
@@ -445,6 +452,55 @@ Forty samples a crossing, extracted discriminator and DAC, `--seed 1`.
 | baseline_shift_fc at 0 / 56 / 100 pF | 0.169 / 0.149 / 0.144 | 0.426 / 0.400 / 0.402 |
 | gain_mv_per_fc at 0 / 56 / 100 pF | 2.981 / 3.087 / 2.991 | 2.574 / 2.680 / 2.627 |
 | pulses | 20 | 20 |
+
+### Shaper and differential amplifier (shaper_pulse, run E)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| diffamp_dc_gain | 2.188 | 2.075 | 2.127 | 2.173 |
+| diffamp_ua | 180.4 | 195.8 | 191.9 | 180.7 |
+| gain_mv_per_fc | 3.089 | 2.315 | 2.751 | 2.782 |
+| input_v | 0.7802 | 0.7737 | 0.6925 | 0.6925 |
+| out_cm_v | 0.8218 | 0.7971 | 0.7972 | 0.8091 |
+| peak_mv | 154.4 | 115.8 | 137.6 | 139.1 |
+| peaking_ns | 9.938 | 10.94 | 12.54 | 12.74 |
+| residual_pct | 0.08488 | 0.07324 | 0.08854 | 0.07915 |
+| shaper_cm_v | 0.7991 | 0.7984 | 0.7953 | 0.7911 |
+| shaper_kohm | 13 | 11.74 | 13.67 | 13.77 |
+| shaper_ua | 249.3 | 253.5 | 247.6 | 243.7 |
+| tdown | 1.289e-07 | 1.313e-07 | 1.376e-07 | 1.379e-07 |
+| tup | 1.019e-07 | 1.021e-07 | 1.023e-07 | 1.023e-07 |
+| undershoot_pct | 6.931 | 6.933 | 7.484 | 7.324 |
+| width_ns | 27.03 | 29.29 | 35.39 | 35.67 |
+
+### Rate (rate, run E)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| baseline_shift_fc at 0 / 56 / 100 pF | 0.384 / 0.366 / 0.378 | 0.476 / 0.454 / 0.474 | 0.187 / 0.171 / 0.169 | 0.243 / 0.223 / 0.224 |
+| gain_mv_per_fc at 0 / 56 / 100 pF | 2.959 / 3.081 / 2.977 | 2.130 / 2.217 / 2.116 | 2.473 / 2.575 / 2.517 | 2.579 / 2.701 / 2.628 |
+| pulses | 20 | 20 | 20 | 20 |
+
+### Whole channel start-up (startup, run E)
+
+| Figure | ss_cold_bcs | ff_low_hot_bcs | ff_low_hot_wcs | ss_low_hot_wcs |
+|---|---|---|---|---|
+| settle_us | 75.57 to 412.1 | 290.1 to 544.5 | 344.1 to 673.2 | 279.1 to 846.4 |
+| pulses | 1 | 1 | 1 | 1 |
+| rises_before_hit | 0 | 0 | 0 to 1 | 0 |
+
+### Trim, seed 1 (trim, run E)
+
+Forty samples a crossing, extracted discriminator and DAC, `--seed 1`.
+
+| Figure | ff_low_hot_wcs | ss_low_hot_wcs | ff_low_hot_bcs |
+|---|---|---|---|
+| offset_trimmed_fc, worst | 0.4109 | 0.4114 | 0.4069 |
+| offset_trimmed_signed_fc | −0.0716 to 0.4109 | −0.0332 to 0.4114 | −0.2658 to 0.4069 |
+| trim_range, 3σ share | −0.680 to 0.544 | −0.677 to 0.567 | −0.761 to 0.728 |
+| offset_untrimmed_fc, σ | 0.969 | 0.946 | 1.154 |
+| trim_code | 9 to 22 | 9 to 22 | 7 to 22 |
+| cpu_s | 46.2 to 66.1 | 41.0 to 62.2 | 42.1 to 58.6 |
 
 ### Preamplifier (preamp_block, run D)
 

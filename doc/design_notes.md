@@ -4,15 +4,15 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 ## Pulse shape
 
-**The pulse undershot by a third.** The first cut put a 40 ns zero in the differential amplifier, which differentiated the pulse: after 150 fC it undershot by 35.0 to 38.5% of its peak, and a 20 fC hit 40 to 60 ns later gave no pulse (pulse and double_pulse benches, clean-clone CI run of b6adb99). The shaper's pair now cancels the fast part of the chamber's ion tail (zero at 62 ns, pole at 4 ns) and the differential amplifier's pair its slow part (zero at 540 ns, pole at 320 ns). The long pair sits in the differential amplifier because there its high DC gain sets the restorer's loop gain; in the shaper the same pair raised the shaper's DC transresistance some ninefold, and the dummy imbalance alone would have used most of the restorer's range (F1 of the design review).
+**The pulse undershot by a third.** The first cut put a 40 ns zero in the differential amplifier, which differentiated the pulse: after 150 fC it undershot by 35.0 to 38.5% of its peak, and a 20 fC hit 40 to 60 ns later gave no pulse (pulse and double_pulse benches, clean-clone CI run of b6adb99). The shaper's pair now cancels the fast part of the chamber's ion tail (zero near 66 ns, pole near 3.5 ns) and the differential amplifier's pair its slow part (zero near 620 ns, pole near 360 ns). The long pair sits in the differential amplifier because there its high DC gain sets the restorer's loop gain; in the shaper the same pair raised the shaper's DC transresistance some ninefold, and the dummy imbalance alone would have used most of the restorer's range (F1 of the design review).
 
-**No pair set met both plan budgets.** The plan asks for at most 6% undershoot from 40 to 120 ns and a tail residual of 0.07% at tt. A linear fit of the chain at ss_cold and ff_hot with Zin·cdet of 0 to 3.2 ns (scratch scripts, not kept) found no set that met both at every corner, as the plan's own table had warned. The built set gives an undershoot of 5.1 to 6.2% (above 6% only at ss_cold and 0 pF) and a model tail residual of 0.081% at tt against the 0.1% row (pulse and model benches, clean-clone CI run of 1934778); both misses are listed.
+**No pair set met both plan budgets.** The plan asks for at most 6% undershoot from 40 to 120 ns and a tail residual of 0.07% at tt. A linear fit of the chain at ss_cold and ff_hot with Zin·cdet of 0 to 3.2 ns (scratch scripts, not kept) found no set that met both at every corner, as the plan's own table had warned. The placement against the running chamber current below moved both further off: the undershoot after 150 fC is now 6.1 to 6.9% and the model's tail residual 0.085% at tt (pulse and model benches, clean-clone CI run of a17a18e). Both misses are listed.
 
-**A bare shaper pair could not drive its capacitor.** With the short pole at 4 ns the capacitor is set by 2/gm of the pair, and the uncascoded pair's output resistance was near its load's, which halved its effective transconductance and so the capacitor and the gain that the pole allowed. The pair is cascoded, with the cascode gate a fixed 0.23 V below vdd so the pair keeps its drain voltage over the supply range.
+**The cut chamber tail hid a pile-up.** The benches' chamber current first ended 1 µs after each hit, with a 10 ns fall, although the specification's 1/(t + 1.5 ns) current has no end. Each cut added a negative step to the baseline, and with the first unipolar set twenty hits at 5 MHz shifted it by 0.50 to 0.53 fC at ss_cold (rate bench, work tree of 436417b), which a re-balanced set brought to 0.424 to 0.449 fC. With the current left running, as it is now in every deck and script, the same burst read 0.61 to 0.65 fC at ff_hot and 0.45 to 0.48 fC at tt (rate bench on d66abce with the running chamber). The pairs cancelled the tail over its first microsecond only: beyond it each 50 fC hit left about 0.1% of its peak, falling as the current does, and the burst sums twenty such residuals within 4 µs, long before the restorer (τ near 120 µs) acts. The pairs are now placed against the running current on the chain that the model bench fits from the transistors at all three corners. The shaper's zero is 66 ns (R1 of 24 kΩ) and its pole 3.5 ns (a 0.08 kΩ series resistor instead of 0.33 kΩ), and the differential amplifier's pair 620 and 360 ns (30 pF instead of 25 pF), all at tt. The burst now shifts the baseline by 0.26 to 0.29, 0.13 to 0.14 and 0.42 to 0.45 fC at tt, ss_cold and ff_hot (rate bench, clean-clone CI run of a17a18e).
 
-**The cut chamber tail piled up into the baseline.** The bench's chamber current ends at 1 µs, and with the long pair's high DC gain the part of the tail that the shaping leaves piled up over twenty hits. With the first unipolar set the rate bench's baseline_shift at ss_cold rose to 0.50 to 0.53 fC against the 0.5 fC limit (rate bench, ss_cold, 0 to 100 pF, work tree of 436417b before its pulse set). The pair set was re-balanced on a fit of the channel that included the pile-up, and the restorer's floating capacitor grew by 1.2 times for a longer τ. The shift at ss_cold is now 0.424 to 0.449 fC (rate bench, clean-clone CI run of 1934778).
+**The burst's margin at ff_hot is thin.** Both zeros are RC products of rppd and cap_cmim, so they move by ×0.82 to ×1.19 over the corners against the chamber's fixed 1.5 ns, and the shaper's pole also follows the pair's gm, which falls when hot. At ff_hot alone a linear fit reaches about a third less shift with the shaper's zero a quarter longer and its pole shorter, but the same zero over-cancels at tt and ss_cold. Three attempts, each on the chain fitted at the three corners (scratch scripts, not kept): a search over six sizes (the shaper's R1, series resistor, capacitor and input capacitor, the differential amplifier's capacitor and R2) with the tail residual below 0.09% and the undershoot below 6.5% found no set below 0.46 fC at ff_hot in the linear model, and its best sets read 0.40 to 0.45 fC there on transistors, the lower ones with the model's tail residual at 0.098%; a shaper pair 1.5 times as wide at 130 µA a side (0.07 mW more) gave the same; a series resistor near 0.4 kΩ, so that the pole follows the passives more than gm, gave the same with less gain. The built set reads 0.45 to 0.48 fC at ff, 1.14 V, 85 C, bcs (crossings, run E), so the plan's 0.4 fC at every corner and crossing is missed and listed.
 
-**Unipolar pulses pull the baseline down at high rate.** With the bipolar first cut the baseline moved by at most 0.15 fC up to 1 MHz in the model's rate scan (`make ratescan` on 53b62ce); with the unipolar set it falls by 0.13 to 0.40 fC at 1 MHz and 1.8 to 4.3 fC at 10 MHz (`make ratescan` on 3babe3b). The restorer holds the mean of its clipped input at zero, and the first cut's negative lobe had balanced most of each pulse's clipped area. The burst row is met (twenty hits are short against τ), and no change was made; the datasheet gives the shift.
+**Unipolar pulses pull the baseline down at high rate.** With the bipolar first cut the baseline moved by at most 0.15 fC up to 1 MHz in the model's rate scan (`make ratescan` on 53b62ce, chamber current cut at 1 µs); with the unipolar set and the running chamber current it falls by 0.05 to 0.32 fC at 1 MHz and 0.8 to 3.6 fC at 10 MHz (`make ratescan` on afacc26). The restorer holds the mean of its clipped input at zero, and the first cut's negative lobe had balanced most of each pulse's clipped area. The burst row is met (twenty hits are short against τ), and no change was made; the datasheet gives the shift.
 
 **150 fC compresses by more than 5% at ss_cold.** The differential amplifier's outputs sit at 0.71 of vdd for its pair's headroom, and at 1.14 V and −20 C, where the gain is highest, a 150 fC pulse at 56 pF loses 7.6% of its linear height against 4.2% at tt and 3.1% at ff_hot (pulse bench, clean-clone CI run of 1934778, 150 fC against three times 50 fC). The plan lists the linear range when it passes 5%, so it is listed.
 
@@ -132,7 +132,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **A 1 ms scan ran out of memory.** The zero-charge scan kept every vector of a 1 ms run at 1 ns steps, and of the runs before it, and one process grew to 8.3 GB before the kernel stopped it (scurves, first run). Each scan run now saves only the comparators' outputs and the shaped signal, and frees the last run's plots and circuit first.
 
-**A long pwl source slows down with the square of its points.** ngspice searches a pwl list from its start at each evaluation, so 40 thousand points took 13 s and the 1.1 million of a 10 MHz train would not finish; `alter` on a pwl list keeps only about 100 values (rate scan, first tries). The rate scan's current is the sum of pwl voltage sources of 4000 points each in series, driving a current source.
+**A long pwl source slows down with the square of its points.** ngspice searches a pwl list from its start at each evaluation, so 40 thousand points took 13 s and the 1.1 million of a 10 MHz train would not finish; `alter` on a pwl list keeps only about 100 values (rate scan, first tries). The rate scan's current is the sum of pwl voltage sources of 4000 points each in series, driving a current source. Since the chamber current runs on, the older hits' tails are carried from hit to hit as a sum of exponentials held within 1e-6 of 1/(t + 1.5 ns), and a 10 MHz train of 17,000 hits has 0.69 million points in 173 sources.
 
 **Records named a commit that did not hold their script.** `git describe --dirty` ignores new files, so the first records called their tree clean while their script was not committed yet. The records' note now counts any change outside doc/.
 
