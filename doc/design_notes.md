@@ -12,6 +12,10 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **The burst's margin at ff_hot is thin.** Both zeros are RC products of rppd and cap_cmim, so they move by ×0.82 to ×1.19 over the corners against the chamber's fixed 1.5 ns, and the shaper's pole also follows the pair's gm, which falls when hot. At ff_hot alone a linear fit reaches about a third less shift with the shaper's zero a quarter longer and its pole shorter, but the same zero over-cancels at tt and ss_cold. Three attempts, each on the chain fitted at the three corners (scratch scripts, not kept): a search over six sizes (the shaper's R1, series resistor, capacitor and input capacitor, the differential amplifier's capacitor and R2) with the tail residual below 0.09% and the undershoot below 6.5% found no set below 0.46 fC at ff_hot in the linear model, and its best sets read 0.40 to 0.45 fC there on transistors, the lower ones with the model's tail residual at 0.098%; a shaper pair 1.5 times as wide at 130 µA a side (0.07 mW more) gave the same; a series resistor near 0.4 kΩ, so that the pole follows the passives more than gm, gave the same with less gain. The built set reads 0.45 to 0.48 fC at ff, 1.14 V, 85 C, bcs (crossings, run E), so the plan's 0.4 fC at every corner and crossing is missed and listed.
 
+**Halving the shaper's capacitor halved the gain.** A first try shortened the shaper's pole by cutting c1 to 1.2 pF, with R1 at 58 kΩ to keep the zero, and the 50 fC peak at tt fell from 156 to 78 mV (model bench at tt, work tree). Between its zero and its pole the pair's gain follows c1's admittance, not gm, so the pole can only be shortened by more gm or a smaller series resistor. c1 stays near 2.6 pF, and the series resistor was cut to 0.08 kΩ.
+
+**A three times wider shaper pair left saturation at ff_hot.** At 192 µm the pair's Vgs fell by about 45 mV and left it 0.10 V from drain to source at ff_hot, and that run's 50 fC peak at ff_hot fell by 10% (model bench and an operating point of the shaper, work tree). The pair stays at 64 µm.
+
 **Unipolar pulses pull the baseline down at high rate.** With the bipolar first cut the baseline moved by at most 0.15 fC up to 1 MHz in the model's rate scan (`make ratescan` on 53b62ce, chamber current cut at 1 µs); with the unipolar set and the running chamber current it falls by 0.05 to 0.32 fC at 1 MHz and 0.8 to 3.6 fC at 10 MHz (`make ratescan` on afacc26). The restorer holds the mean of its clipped input at zero, and the first cut's negative lobe had balanced most of each pulse's clipped area. The burst row is met (twenty hits are short against τ), and no change was made; the datasheet gives the shift.
 
 **150 fC compresses by more than 5% at ss_cold.** The differential amplifier's outputs sit at 0.71 of vdd for its pair's headroom, and at 1.14 V and −20 C, where the gain is highest, a 150 fC pulse at 56 pF loses 7.6% of its linear height against 4.2% at tt and 3.1% at ff_hot (pulse bench, clean-clone CI run of 1934778, 150 fC against three times 50 fC). The plan lists the linear range when it passes 5%, so it is listed.
