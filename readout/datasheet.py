@@ -167,6 +167,8 @@ def tables(sources):
     # Main function and shape
     add(line("Output pulses for one 20 fC hit", "0, 56 and 100 pF", sources.values("channel", "function_corners"),
              "", "1", channel, run, 0))
+    add(line("Output pulses for one 150 fC hit", "0, 56 and 100 pF; a 1 pC hit gives 2 (Pulse shape)",
+             sources.logged("channel", "pulse", "pulses", "qin_1.5e-13"), "", "", channel, run, 0))
     add(line("Peaking time at the discriminator input", "50 fC, 56 pF", sources.values("channel", "peaking_time"),
              "ns", "8 to 20", channel, run, 1))
     add(line("Gain at the discriminator input, differential", "50 fC, 0 to 100 pF",
@@ -239,7 +241,7 @@ def tables(sources):
     add(line("Output pulses for 20 fC after start-up", "5 mismatch samples", sources.values("channel", "startup_hit"),
              "", "1", channel, run, 0))
     add(line("Output rises while the baseline settles", "5 mismatch samples", sources.values("channel", "startup_clean"),
-             "", "at most 1", channel, run, 0))
+             "", "at most 1 (project)", channel, run, 0))
     add(line("Dummy preamplifier balance", "quarter booster current", sources.values("channel", "dummy_balance"),
              "µA", "-1 to 1", "schematic", run))
 

@@ -82,7 +82,7 @@ are planted (`tests/faults/`), and all three were caught in that run: a decimal 
 preamplifier's sink degeneration fails enc, the shaper's tail-cancelling capacitor drawn at twice
 its length moves the model's tail residual and fails tail_residual, and every DAC switch wired to
 the other output fails lvs. The specification bounds power at tt only; at ff_hot (1.26 V) the
-channel takes 3.02 mW. No start-up sample's output rose while its baseline settled in that run.
+channel takes 3.02 mW. No start-up sample's output rose while its baseline settled in that run; the output can still fire once after a fast supply ramp (datasheet, Start-up).
 Items still open are in `signoff/pending`, which CI prints.
 
 The drawn cells are signed off on their own, with their extracted netlists, in the same run:

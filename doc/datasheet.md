@@ -91,6 +91,7 @@ The limits are the specification's, except those marked as the plan's or the pro
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Output pulses for one 20 fC hit | 0, 56 and 100 pF |  | 1 |  |  | 1 | schematic and extraction | CI a17a18e |
+| Output pulses for one 150 fC hit | 0, 56 and 100 pF; a 1 pC hit gives 2 (Pulse shape) |  | 1 |  |  |  | schematic and extraction | CI a17a18e |
 | Peaking time at the discriminator input | 50 fC, 56 pF | 12.3 | 12.5 | 12.9 | ns | 8 to 20 | schematic and extraction | CI a17a18e |
 | Gain at the discriminator input, differential | 50 fC, 0 to 100 pF | 2.30 | 3.10 | 3.56 | mV/fC |  | schematic and extraction | CI a17a18e |
 | Output pulse width | 150 fC, 0 to 100 pF | 34.6 | 35.7 | 38.6 | ns | at most 80 | schematic and extraction | CI a17a18e |
@@ -130,7 +131,7 @@ The limits are the specification's, except those marked as the plan's or the pro
 | Restorer common-mode loop phase margin | 56 pF | 84.1 | 84.1 | 84.9 | degree | at least 60 (project) | schematic | CI a17a18e |
 | Start-up, baseline within 0.5 fC of its final value | 5 mismatch samples | 46 | 177 | 478 | µs | at most 1000 | schematic and extraction | CI a17a18e |
 | Output pulses for 20 fC after start-up | 5 mismatch samples |  | 1 |  |  | 1 | schematic and extraction | CI a17a18e |
-| Output rises while the baseline settles | 5 mismatch samples |  | 0 |  |  | at most 1 | schematic and extraction | CI a17a18e |
+| Output rises while the baseline settles | 5 mismatch samples |  | 0 |  |  | at most 1 (project) | schematic and extraction | CI a17a18e |
 | Dummy preamplifier balance | quarter booster current | -0.72 | -0.43 | -0.32 | µA | -1 to 1 | schematic | CI a17a18e |
 | Threshold offset before trim, sigma | 40 mismatch samples | 0.80 | 0.88 | 0.99 | fC |  | schematic and extraction | CI a17a18e |
 | Offset before trim, mean less and plus 3 sigma, share of the trim range | 40 mismatch samples | -0.64 |  | 0.58 |  | -1 to 1 | schematic and extraction | CI a17a18e |
@@ -184,8 +185,14 @@ when the hit arrives.
 
 The shaper's pole and zero (zero near 66 ns, pole near 3.5 ns) cancel the fast part of the chamber's
 ion tail and the differential amplifier's (zero near 620 ns, pole near 360 ns) its slow part, so
-the pulse returns to the baseline with a small undershoot and no bipolar lobe. These are the
-netlists' design values; the model bench's fits in CI a17a18e (model against schematic and
+up to 150 fC a hit gives one output pulse that returns to the baseline with a small undershoot
+(the table's 150 fC rows, CI a17a18e). Neither is shown above 150 fC, and a 1 pC hit at tt and
+56 pF gives a second output pulse: after the clipped peak the difference at the discriminator
+input undershoots by 169 mV, then rises back in a slow lobe of 14 mV, within 2 mV of the 5 fC threshold,
+and the output fires again 164 ns after its first rise, for 97 ns (pulse bench with the charge set
+to 1 pC, `signoff sim signoff/channel.toml pulse --corner tt --at qin=1e-12 --at cdet=56e-12` on
+5713f05, schematic and extraction). Charges between 150 fC and 1 pC were not run. The pole-zero
+values above are the netlists' design values; the model bench's fits in CI a17a18e (model against schematic and
 extraction) give zeros of 54 to 79 ns and 523 to 728 ns over the corners. The pairs are placed
 against the chamber current as it runs on past 1 µs, over the 4 µs of twenty hits at 5 MHz. The
 table gives the undershoot after 150 fC and the double-pulse resolution at 80 and 60 ns, with 50 ns as a stretch
@@ -226,9 +233,12 @@ code 16) and after, from the trim bench in CI a17a18e (schematic and extraction)
 The restorer starts from a zero state when the supply ramps up: both hold nodes start at 0 V, two
 matched followers lift them together until their mean nears its target, and the loop then slews in
 clip and settles. The followers are off in operation.
-The baseline is within 0.5 fC of its final value within the start-up time in the table, and the
-output does not fire while it settles. Five mismatch samples are run at each corner, so the
-restorer has a standing offset to pull in.
+The baseline is within 0.5 fC of its final value within the start-up time in the table. After a
+fast supply ramp (0 V to the supply in 1 µs, every node at 0 V) the output can fire once while the
+baseline settles, so ignore the output until the start-up time has passed. The project's row
+allows one such rise; the table gives the count in its five mismatch samples at each corner, and
+one of the twenty samples at the crossings fired once (Range crossings, run E, at
+ff_low_hot_wcs). The samples' mismatch gives the restorer a standing offset to pull in.
 
 ## Layout
 
