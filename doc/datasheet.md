@@ -184,20 +184,21 @@ when the hit arrives.
 ![Shaped pulse at the three corners](pulse_corners.png)
 
 The shaper's pole and zero (zero near 66 ns, pole near 3.5 ns) cancel the fast part of the chamber's
-ion tail and the differential amplifier's (zero near 620 ns, pole near 360 ns) its slow part, so
-up to 150 fC a hit gives one output pulse that returns to the baseline with a small undershoot
-(the table's 150 fC rows, CI a17a18e). Neither is shown above 150 fC, and a 1 pC hit at tt and
-56 pF gives a second output pulse: after the clipped peak the difference at the discriminator
-input undershoots by 169 mV, then rises back in a slow lobe of 14 mV, within 2 mV of the 5 fC threshold,
-and the output fires again 164 ns after its first rise, for 97 ns (pulse bench with the charge set
-to 1 pC, `signoff sim signoff/channel.toml pulse --corner tt --at qin=1e-12 --at cdet=56e-12` on
-5713f05, schematic and extraction). Charges between 150 fC and 1 pC were not run. The pole-zero
-values above are the netlists' design values; the model bench's fits in CI a17a18e (model against schematic and
+ion tail and the differential amplifier's (zero near 620 ns, pole near 360 ns) its slow part. These
+are the netlists' design values; the model bench's fits in CI a17a18e (model against schematic and
 extraction) give zeros of 54 to 79 ns and 523 to 728 ns over the corners. The pairs are placed
 against the chamber current as it runs on past 1 µs, over the 4 µs of twenty hits at 5 MHz. The
-table gives the undershoot after 150 fC and the double-pulse resolution at 80 and 60 ns, with 50 ns as a stretch
-(the run that the table names). The plot shows the model's and the transistors' 50 fC pulses from
-the model bench of the same run.
+plot shows the model's and the transistors' 50 fC pulses from the model bench of the same run.
+
+Up to 150 fC a hit gives one output pulse that returns to the baseline with a small undershoot:
+the table gives the pulse count and the undershoot after 150 fC, and the double-pulse resolution
+at 80 and 60 ns, with 50 ns as a stretch (CI a17a18e). Neither is shown above 150 fC, and a 1 pC
+hit at tt and 56 pF gives a second output pulse: after the clipped peak the difference at the
+discriminator input undershoots by 169 mV, then rises back in a slow lobe of 14 mV, within 2 mV of
+the 5 fC threshold, and the output fires again 164 ns after its first rise, for 97 ns (pulse bench
+with the charge set to 1 pC, `signoff sim signoff/channel.toml pulse --corner tt --at qin=1e-12
+--at cdet=56e-12` on 5713f05, schematic and extraction). Charges between 150 fC and 1 pC were not
+run.
 
 ## Rate
 
