@@ -190,7 +190,8 @@ def draw_unit(cell, x, y, net):
     box(cell, "Metal1", x + TRACKS["bias_p"] - 0.155, y + 0.345, unit.strips[1].right, y + 0.655)
     if net == "dummy":
         # Tie gate, source and drain to vdd, so that LVS drops the dummy
-        box(cell, "Metal1", unit.strips[0].left, unit.top - 0.15, unit.strips[1].right, middle + 0.155)
+        # Start the tie 0.22 um above the drain stub, the space beside its wide Metal1 (M1.e)
+        box(cell, "Metal1", unit.strips[0].left, unit.top - 0.125, unit.strips[1].right, middle + 0.155)
         return
     gate_line(cell, x + 0.45, x + 8.27, middle)
     via(cell, x + TRACKS["bias_p"], middle)
@@ -397,6 +398,9 @@ LANE_PITCH = 0.8
 COLUMN_X = 11.2
 ROWS_X = 15.5
 PAIR_TRACKS = {"a": 0.8, "source": 2.0, "b": 3.2}
+# A gate line over a row ends 0.49 um above the diffusion and is 0.31 um wide, so the next rail
+# clears it by the 0.22 um that Metal1 needs beside a line wider than 0.3 um (M1.e).
+ROW_GAP = 0.71
 HYSTERESIS_UNITS = ["htht", "hthh"]
 
 
@@ -646,17 +650,17 @@ def draw_discriminator(layout):
     sink = mirror_row(cell, top + 0.5, 4.0, 2.0, units, top, tracks={"third": 2.0})
     lanes.take(sink, "third")
     lanes.take(sink, "ibias")
-    top = rail(cell, sink.device.top + 0.7, ROWS_X + 39.0)
+    top = rail(cell, sink.device.top + ROW_GAP, ROWS_X + 39.0)
     second_tail = mirror_row(cell, top + 0.5, 4.0, 2.0, [("ibias", "tail_second")] * 8, top,
                              tracks={"tail_second": 2.0})
     lanes.take(second_tail, "tail_second")
     lanes.take(second_tail, "ibias")
-    second_pair = pair_row(cell, second_tail.device.top + 0.7, {"source": "tail_second", "a": "mirror",
+    second_pair = pair_row(cell, second_tail.device.top + ROW_GAP, {"source": "tail_second", "a": "mirror",
                                                                 "b": "second", "gate_a": "sum_a", "gate_b": "sum_b"},
                            lanes)
 
     # Interleave the input and threshold tails
-    y = second_pair.device.top + 0.7
+    y = second_pair.device.top + ROW_GAP
     for order in ("BAAB", "ABBA"):
         drains = {"A": "tail_input", "B": "tail_threshold"}
         top = rail(cell, y, ROWS_X + 24.0)
@@ -664,19 +668,19 @@ def draw_discriminator(layout):
                           tracks={"tail_input": 1.3, "tail_threshold": 2.7})
         for net in ("tail_input", "tail_threshold", "ibias"):
             lanes.take(tail, net)
-        y = tail.device.top + 0.7
+        y = tail.device.top + ROW_GAP
 
     # Draw the three pairs
     trim_x = ROWS_X + 15.5
     threshold = pair_row(cell, y, {"source": "tail_threshold", "a": "sum_b", "b": "sum_a", "gate_a": "trimp",
                                    "gate_b": "trimn"}, lanes, rail_right=trim_x + 17.0)
     threshold_rail = threshold.device.bottom - 0.8
-    inputs = pair_row(cell, threshold.device.top + 0.7, {"source": "tail_input", "a": "sum_a", "b": "sum_b",
+    inputs = pair_row(cell, threshold.device.top + ROW_GAP, {"source": "tail_input", "a": "sum_a", "b": "sum_b",
                                                          "gate_a": "inp", "gate_b": "inn"}, lanes)
     for net in ("inp", "inn"):
         inputs.run(net, 0.5)
         label(cell, "Metal2", net, 0.5, list(inputs.pins[net])[0])
-    hysteresis = pair_row(cell, inputs.device.top + 0.7,
+    hysteresis = pair_row(cell, inputs.device.top + ROW_GAP,
                           {"source": "tail_hysteresis", "a": "sum_a", "b": "sum_b",
                            "gate_a": "sum_b", "gate_b": "sum_a"}, lanes)
 
@@ -702,14 +706,14 @@ def draw_discriminator(layout):
         label(cell, "Metal2", net, x, line)
 
     # Mirror ihyst into the hysteresis tail above the resistors
-    y = max(hysteresis.device.top + 0.7, block_y + 14.675 + 2.5)
+    y = max(hysteresis.device.top + ROW_GAP, block_y + 14.675 + 2.5)
     for pattern in HYSTERESIS_UNITS:
         top = rail(cell, y, ROWS_X + 36.0)
         units = [("ihyst", "ihyst" if unit == "h" else "tail_hysteresis") for unit in pattern]
         row = mirror_row(cell, top + 0.5, 1.0, 4.0, units, top, tracks={"tail_hysteresis": 0.5})
         lanes.take(row, "tail_hysteresis")
         lanes.take(row, "ihyst")
-        y = row.device.top + 0.7
+        y = row.device.top + ROW_GAP
 
     # Lay the loads along the top
     load_y = y + 1.5

@@ -103,6 +103,10 @@ and trim of this design, run D for its preamplifier and restorer, run C for its 
 
 The pictures are written from the GDS by `layout/picture.py` (`make pictures`).
 
+The sign-off's DRC runs the kit's KLayout deck, which does not report the Metal space beside wide
+lines (M1.e, M1.f and the same rules of Metal2 and Metal3) on these cells (design notes, Layout).
+`layout/spacing.py` measures those rules, and the tests run it on both cells.
+
 ## Model and records
 
 `make model` compiles `model/channel.va` with OpenVAF. The `model` bench (`readout/model_bench.py`)
@@ -134,7 +138,7 @@ threshold).
 ## Getting started
 
 You need ngspice 45 with its shared library, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3.11 with numpy, scipy, pytest and matplotlib (`requirements.txt`), KLayout's Python module
+Python 3.11 with numpy, scipy, pytest, matplotlib and klayout (`requirements.txt`), KLayout's Python module
 in `$PYTHON_EXE`, Magic, Netgen, and the sign-off command `signoff`. The project cannot sign off without `signoff`. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
@@ -148,7 +152,8 @@ Run the main job, one 20 fC hit at the typical corner:
 
     signoff sim signoff/channel.toml hit --corner tt
 
-Run the tests of the measurements and the tester procedure:
+Run the tests of the measurements, the tester procedure and the drawn cells' wide-line spacing
+(after `make layout`):
 
     python3 -m pytest
 
@@ -229,7 +234,8 @@ model/        the Verilog-A model of the channel
 benches/      sign-off decks; benches/blocks/ holds the block benches, benches/model/ the model bench's
 readout/      measurements, the tester procedure, the trim and model benches and the record scripts
 tests/        pytest tests; tests/cases/ holds inputs that the project wrote
-layout/       the layout script of the discriminator and the trim DAC, and its picture writer
+layout/       the layout script of the discriminator and the trim DAC, its picture writer and the
+              wide-line spacing check
 crossings/    the configuration of the range crossings, outside CI
 signoff/      sign-off configurations, locked limits and the pending list
 doc/          datasheet, design review, design notes, crossings, records and plots
