@@ -2,7 +2,11 @@ Start-up bench
 .include benches/board.inc
 .include benches/chamber.inc
 .param cdet=56e-12 trimcode=16 vt=0.016 calibrate=1 rampup=0
-.options method=gear reltol=1e-4
+* Shunt every node with 1 TOhm
+* Without it ngspice stopped with a time step too small in some samples, where the output fell
+* as the settling baseline drifted back through the threshold. In sample 3 at ff_hot the shunt
+* moved the settled baseline by 0.4 uV.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * Power the board
 * With rampup=1 the supply rises from 0 V in 1 us.

@@ -92,6 +92,8 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **Output buffer wired backwards.** The first hit runs showed the buffered output at 0.67 V with its input low. The kit's sg13g2_buf_1 takes its output first (X A VDD VSS), and the test board had them the other way round.
 
+**A start-up sample stopped with a time step too small.** After the Metal1 spacing change of the drawn cells, one start-up run of fifteen (ff_hot, sample 4) stopped at 174 µs, where the output, high since the supply ramp, fell as the settling baseline drifted back through the threshold; ngspice named the bias pin ib_disc. A 0.5 µs step limit instead of 2 µs moved the stop to sample 2 at 30 µs, at the same kind of fall. The bench now shunts every node with 1 TΩ (rshunt), with which both samples run through and all five samples at ff_hot pass (`signoff sim signoff/channel.toml startup --corner ff_hot`, work tree); in sample 3 it moved the settled baseline by 0.4 µV.
+
 ## Trim bench
 
 **A recoverable warning failed a sample.** The session first counted every "singular matrix" and failed gmin stepping as an error. ngspice prints both on the way to a good operating point, when source stepping then succeeds, and one sample of 40 at ff_hot failed so (trim bench, seed 14). Only error lines, aborted runs and time steps too small now fail a command. The channel's record fails instead if its operating point came from a pseudo-transient, because the restorer's hold node would then not have settled.
