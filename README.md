@@ -32,9 +32,9 @@ source and its run, and the plots of the pulse, the noise, the scans and the tri
 
 ## Results
 
-All figures below come from `.ci/run` on a clean clone of commit a17a18e on 2026-12-24, with an
-empty HOME, which built the model and the layouts, ran the 478 tests and `signoff run` on the
-three configurations in 15 min 58 s on 8 cores. All three ended in SIGNOFF PASS. The channel's
+All figures below come from `.ci/run` on a clean clone of commit a409ff0 on 2026-12-24, with an
+empty HOME, which built the model and the layouts, ran the 488 tests and `signoff run` on the
+three configurations in 16 min 16 s on 8 cores. All three ended in SIGNOFF PASS. The channel's
 benches simulate the discriminator and the DAC as extracted from their layouts (capacitance only)
 and the other blocks as schematics, so the Source column says "extraction" where a row depends on
 those two cells and "schematic" where it does not. signoff prints every channel row as "on the
@@ -52,16 +52,16 @@ row names. The slow and fast columns are ss_cold (ss, 1.14 V, −20 C, passives 
 | peaking_time, 50 fC at 56 pF | 8 to 20 ns | 12.5 ns | 12.3 ns | 12.9 ns | pulse | extraction |
 | pulse_width, 150 fC at 0, 56, 100 pF | ≤ 80 ns | 35.4 to 35.8 ns | 37.7 to 38.6 ns | 34.6 to 35.3 ns | pulse | extraction |
 | power, references included | ≤ 3 mW at tt | 2.67 mW | | | power | extraction |
-| baseline_shift, twenty 50 fC at 5 MHz | ≤ 0.5 fC | 0.264 to 0.286 fC | 0.131 to 0.145 fC | 0.425 to 0.449 fC | rate | extraction |
+| baseline_shift, twenty 50 fC at 5 MHz | ≤ 0.5 fC | 0.264 to 0.286 fC | 0.132 to 0.144 fC | 0.425 to 0.449 fC | rate | extraction |
 | rate_pulses | exactly 20 | 20 | 20 | 20 | rate | extraction |
 | preamp_phase_margin at 100 pF | ≥ 55° | 60.7° | 65.0° | 67.2° | preamp_loop | schematic |
 | preamp_stability at 0 and 56 pF | ≥ 45° | 57.7° to 103.9° | 61.1° to 104.6° | 63.1° to 105.9° | preamp_loop | schematic |
 | blr_phase_margin, differential mode | ≥ 60° | 88.9° | 89.0° | 89.0° | blr_loop | schematic |
-| startup_settle, 5 samples | ≤ 1000 µs | 46 to 476 µs | 115 to 478 µs | 248 to 459 µs | startup | extraction |
+| startup_settle, 5 samples | ≤ 1000 µs | 46 to 477 µs | 115 to 479 µs | 248 to 460 µs | startup | extraction |
 | startup_hit, 5 samples | exactly 1 | 1 | 1 | 1 | startup | extraction |
-| trimmed_offset, 40 samples | ≤ 0.5 fC | 0.18 fC | 0.19 fC | 0.29 fC | trim | extraction |
-| trim_range, 3σ share of the range, 40 samples | −1 to 1 | −0.60 to 0.50 | −0.56 to 0.44 | −0.64 to 0.58 | trim | extraction |
-| untrimmed_offset, σ, 40 samples | reported | 0.88 fC | 0.80 fC | 0.99 fC | trim | extraction |
+| trimmed_offset, 40 samples | ≤ 0.5 fC | 0.15 fC | 0.15 fC | 0.31 fC | trim | extraction |
+| trim_range, 3σ share of the range, 40 samples | −1 to 1 | −0.71 to 0.83 | −0.66 to 0.74 | −0.76 to 0.94 | trim | extraction |
+| untrimmed_offset, σ, 40 samples | reported | 1.22 fC | 1.11 fC | 1.37 fC | trim | extraction |
 | model_agreement, model against transistors, 50 fC peak at 56 pF | ≤ 10% | 0.21% | 1.35% | 1.10% | model | model and extraction |
 | dummy_balance, signal less dummy output current (project row) | −1 to 1 µA | −0.43 µA | −0.32 µA | −0.72 µA | preamp_balance | schematic |
 | unipolar_pulse, undershoot after 150 fC at 0, 56, 100 pF (project row) | ≤ 10% | 6.06 to 6.80% | 6.08 to 6.92% | 6.13 to 6.74% | pulse | extraction |
@@ -69,7 +69,7 @@ row names. The slow and fast columns are ss_cold (ss, 1.14 V, −20 C, passives 
 | double_pulse_60, the same 60 ns after (project row) | exactly 2 | 2 | 2 | 2 | double_pulse | extraction |
 | double_pulse_50, the same 50 ns after (project row, stretch) | exactly 2 | 2 | 2 | 2 | double_pulse | extraction |
 | blr_common_margin, restorer's common-mode loop (project row) | ≥ 60° | 84.1° | 84.9° | 84.9° | blr_common_loop | schematic |
-| startup_clean, output rises while the baseline settles, 5 samples (project row) | ≤ 1 | 0 | 0 | 0 | startup | extraction |
+| startup_clean, output rises while the baseline settles, 5 samples (project row) | ≤ 1 | 0 | 0 | 0 to 1 | startup | extraction |
 | tail_residual, model's deviation 200 ns to 1 µs after 50 fC, share of the peak (project row) | ≤ 0.1% | 0.085% | 0.087% | 0.076% | model | model |
 | power_corners, power at every corner (project row, reported) | none | 2.67 mW | 2.32 mW | 3.02 mW | power | extraction |
 
@@ -82,19 +82,17 @@ are planted (`tests/faults/`), and all three were caught in that run: a decimal 
 preamplifier's sink degeneration fails enc, the shaper's tail-cancelling capacitor drawn at twice
 its length moves the model's tail residual and fails tail_residual, and every DAC switch wired to
 the other output fails lvs. The specification bounds power at tt only; at ff_hot (1.26 V) the
-channel takes 3.02 mW. No start-up sample's output rose while its baseline settled in that run; the output can still fire once after a fast supply ramp (datasheet, Start-up).
+channel takes 3.02 mW. One start-up sample's output, at ff_hot, rose once while its baseline settled in that run, which startup_clean allows; ignore the output until the start-up time has passed (datasheet, Start-up).
 Items still open are in `signoff/pending`, which CI prints.
 
 The drawn cells are signed off on their own, with their extracted netlists, in the same run:
 
 | Cell | Size | Area | Wiring | Row | tt | ss_cold | ff_hot | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| discriminator | 59.46 × 93.94 µm | 5585 µm² | 365 fF | trip pulses (delay, width) | 1 (9.7 ns, 43.8 ns) | 1 (9.8 ns, 43.9 ns) | 1 (9.8 ns, 44.1 ns) | SIGNOFF PASS |
+| discriminator | 59.46 × 94.01 µm | 5590 µm² | 364 fF | trip pulses (delay, width) | 1 (9.7 ns, 43.8 ns) | 1 (9.8 ns, 43.9 ns) | 1 (9.8 ns, 44.1 ns) | SIGNOFF PASS |
 | trimdac | 48.76 × 77.46 µm | 3777 µm² | 360 fF | smallest step, 40 samples | 0.88 LSB | 0.86 LSB | 0.89 LSB | SIGNOFF PASS |
 
-The discriminator's outline is the same as before its PMOS mirror was widened and its loads
-shortened (E9 of the design review), since `make layout` gives the same size. The
-DAC's mean step is 289 to 302 nA, 0.29 fC at the threshold (dac bench, extraction, same run). The block benches were also run at
+The DAC's mean step is 289 to 302 nA, 0.29 fC at the threshold (dac bench, extraction, same run). The block benches were also run at
 four crossings of the supply, temperature and passive ranges that no sign-off corner covers;
 `doc/crossings.md` gives every figure and the run that made it (run E for the shaper, rate, start-up
 and trim of this design, run D for its preamplifier and restorer, run C for its discriminator).
@@ -129,7 +127,7 @@ come again with the noise work.
 | `make datasheet SIGNOFF_OUT=... RUN=...` | the datasheet's tables, from a whole sign-off run and the records | seconds |
 
 At the specified 5 fC threshold the channel counts noise: the threshold is 2.1 times the noise at
-the discriminator input at tt (15.7 mV against 7.54 mV rms, pulse and noise benches in CI a17a18e, schematic and
+the discriminator input at tt (15.7 mV against 7.55 mV rms, pulse and noise benches in CI a409ff0, schematic and
 extraction).
 On the earlier design the model counted 1.6 to 9.4 MHz of noise pulses with no charge, within a
 factor of 0.64 to 0.89 of the Rice estimate (`make scurves` on 53b62ce, model; datasheet, Noise and
@@ -170,7 +168,7 @@ and `trimdac.toml` (the drawn cells alone, kind analog).
 | in | input | chamber anode wire; the detector current flows out of it |
 | in_ref | input | dummy input, 10 pF to ground on the bench |
 | out | output | CMOS discriminator pulse, drives a kit buffer and 50 fF |
-| vth_p, vth_n | input | differential threshold around 0.7 V, 15.7 mV for 5 fC at tt and 56 pF (pulse bench, CI a17a18e) |
+| vth_p, vth_n | input | differential threshold around 0.7 V, 15.7 mV for 5 fC at tt and 56 pF (pulse bench, CI a409ff0) |
 | trim0 to trim4 | input | trim code, CMOS levels, held by the tester |
 | vdd, vss | supply | 1.14 to 1.26 V |
 
@@ -210,18 +208,23 @@ Every run below simulates the extracted discriminator and DAC with the schematic
 
 | Corner | Worst trimmed offset, 40 samples | 3σ share of the range | Untrimmed σ | Seed draw |
 |---|---|---|---|---|
-| tt | 0.18 fC | −0.60 to 0.50 | 0.88 fC | CI a17a18e, default seeds |
-| ss_cold | 0.19 fC | −0.56 to 0.44 | 0.80 fC | CI a17a18e, default seeds |
-| ff_hot | 0.29 fC | −0.64 to 0.58 | 0.99 fC | CI a17a18e, default seeds |
+| tt | 0.15 fC | −0.71 to 0.83 | 1.22 fC | CI a409ff0, default seeds |
+| ss_cold | 0.15 fC | −0.66 to 0.74 | 1.11 fC | CI a409ff0, default seeds |
+| ff_hot | 0.31 fC | −0.76 to 0.94 | 1.37 fC | CI a409ff0, default seeds |
 | tt | 0.15 fC | −0.73 to 0.64 | 1.11 fC | `signoff sim signoff/channel.toml trim --samples 40 --seed 2` on a17a18e |
 | ss_cold | 0.19 fC | −0.69 to 0.57 | 1.01 fC | same |
 | ff_hot | 0.34 fC | −0.78 to 0.73 | 1.23 fC | same |
 
-On the second draw the worst trimmed offset at ff_hot (0.34 fC) and the 3σ share there (−0.78)
-meet the 0.4 fC and ±0.8 that this design aims at, as well as the rows' 0.5 fC and ±1. The trim at
-the hot crossings, on the seed 1 draw, is in `doc/crossings.md` (run E).
+The CI draw is not the earlier CI runs' draw of the same seeds. ngspice hands out mismatch values
+in netlist order, and since the Metal1 spacing change of the layout Magic lists the discriminator's
+devices in another order. On this draw the 3σ share reaches 0.83 at tt and 0.94 at ff_hot, beyond
+the ±0.8 that this design aims at and, at ff_hot, the plan's ±0.9, inside the row's ±1
+(`trim_range_budget` in the pending list). On the second draw the worst trimmed offset at ff_hot
+(0.34 fC) and the 3σ share there (−0.78) meet the 0.4 fC and ±0.8, as well as the rows' 0.5 fC
+and ±1. The trim at the hot crossings, on the seed 1 draw of an earlier layout, is in
+`doc/crossings.md` (run E).
 
-In the CI run the printed `cpu_s` of a sample was 36.8 to 60.6 s, with eight samples at once on
+In the CI run the printed `cpu_s` of a sample was 38.9 to 60.3 s, with eight samples at once on
 the extracted netlists. That is above the plan's 15 to 35 s, and it is listed as `trim_cpu`: a
 search step of the extracted cells costs 1.2 to 1.5 s, and three recorded attempts to cut it are
 in the design notes.

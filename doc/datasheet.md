@@ -2,7 +2,7 @@
 
 umbrawire_readout is one readout channel for an anode wire of a multiwire proportional chamber, on
 IHP SG13G2 at 1.2 V. A regulated common-gate preamplifier takes the chamber current at 23 to 28 Ω
-(the model's fit at 1 MHz, CI a17a18e),
+(the model's fit at 1 MHz, CI a409ff0),
 and a second preamplifier on a dummy input gives the reference side of a pseudo-differential
 chain. The shaper converts both currents to a differential voltage and cancels the fast part of
 the chamber's ion tail with one pole and zero, and the differential amplifier adds gain and a
@@ -32,9 +32,9 @@ channel needs no clock, reset or configuration.
 Feed each bias pin its reference current, set the differential threshold around 0.7 V on vth_p
 and vth_n, and hold the trim code that the tester found. The threshold for 5 fC of chamber charge
 is 5/50 of the differential peak that a 50 fC chamber pulse gives at the discriminator input
-(15.7 mV at tt and 56 pF, pulse bench in CI a17a18e, schematic and extraction). Charges in this datasheet are chamber charges: the charge of a
+(15.7 mV at tt and 56 pF, pulse bench in CI a409ff0, schematic and extraction). Charges in this datasheet are chamber charges: the charge of a
 1/(t + 1.5 ns) current over its first 1 µs. The current runs on after that, as a chamber's ion tail does. Only about a third of it arrives within the peaking
-time, so the noise quoted as ENC for a delta charge (0.51 to 0.66 fC, noise bench in CI a17a18e, schematic and extraction) is
+time, so the noise quoted as ENC for a delta charge (0.51 to 0.66 fC, noise bench in CI a409ff0, schematic and extraction) is
 some four times smaller than the same noise in chamber charge (2.0 to 2.8 fC for the earlier
 bipolar design, `make scurves` on 53b62ce).
 
@@ -86,20 +86,20 @@ names are the make targets that write the records under `doc/`, with the commit 
 The limits are the specification's, except those marked as the plan's or the project's.
 
 <!-- Begin of the generated table: characteristics -->
-<!-- Written by readout/datasheet.py from the sign-off run of CI a17a18e and the records in doc/; edit the script, not the table -->
+<!-- Written by readout/datasheet.py from the sign-off run of CI a409ff0 and the records in doc/; edit the script, not the table -->
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Output pulses for one 20 fC hit | 0, 56 and 100 pF |  | 1 |  |  | 1 | schematic and extraction | CI a17a18e |
-| Output pulses for one 150 fC hit | 0, 56 and 100 pF; a 1 pC hit gives 2 (Pulse shape) |  | 1 |  |  |  | schematic and extraction | CI a17a18e |
-| Peaking time at the discriminator input | 50 fC, 56 pF | 12.3 | 12.5 | 12.9 | ns | 8 to 20 | schematic and extraction | CI a17a18e |
-| Gain at the discriminator input, differential | 50 fC, 0 to 100 pF | 2.30 | 3.10 | 3.56 | mV/fC |  | schematic and extraction | CI a17a18e |
-| Output pulse width | 150 fC, 0 to 100 pF | 34.6 | 35.7 | 38.6 | ns | at most 80 | schematic and extraction | CI a17a18e |
-| Undershoot after the pulse, share of its peak | 150 fC, 0 to 100 pF | 6.1 | 6.2 | 6.9 | % | at most 10 (project) | schematic and extraction | CI a17a18e |
-| Output pulses for 150 fC, then 20 fC 80 ns later | 0, 56 and 100 pF |  | 2 |  |  | 2 (project) | schematic and extraction | CI a17a18e |
-| Output pulses for 150 fC, then 20 fC 60 ns later | 0, 56 and 100 pF |  | 2 |  |  | 2 (project) | schematic and extraction | CI a17a18e |
-| Output pulses for 150 fC, then 20 fC 50 ns later | 0, 56 and 100 pF |  | 2 |  |  | 2 (project, stretch) | schematic and extraction | CI a17a18e |
-| ENC, delta charge | 56 pF | 3179 | 3593 | 4148 | e rms | at most 5000 (stretch 3500) | schematic and extraction | CI a17a18e |
+| Output pulses for one 20 fC hit | 0, 56 and 100 pF |  | 1 |  |  | 1 | schematic and extraction | CI a409ff0 |
+| Output pulses for one 150 fC hit | 0, 56 and 100 pF; a 1 pC hit gives 2 (Pulse shape) |  | 1 |  |  |  | schematic and extraction | CI a409ff0 |
+| Peaking time at the discriminator input | 50 fC, 56 pF | 12.3 | 12.5 | 12.9 | ns | 8 to 20 | schematic and extraction | CI a409ff0 |
+| Gain at the discriminator input, differential | 50 fC, 0 to 100 pF | 2.30 | 3.11 | 3.56 | mV/fC |  | schematic and extraction | CI a409ff0 |
+| Output pulse width | 150 fC, 0 to 100 pF | 34.6 | 35.7 | 38.6 | ns | at most 80 | schematic and extraction | CI a409ff0 |
+| Undershoot after the pulse, share of its peak | 150 fC, 0 to 100 pF | 6.1 | 6.2 | 6.9 | % | at most 10 (project) | schematic and extraction | CI a409ff0 |
+| Output pulses for 150 fC, then 20 fC 80 ns later | 0, 56 and 100 pF |  | 2 |  |  | 2 (project) | schematic and extraction | CI a409ff0 |
+| Output pulses for 150 fC, then 20 fC 60 ns later | 0, 56 and 100 pF |  | 2 |  |  | 2 (project) | schematic and extraction | CI a409ff0 |
+| Output pulses for 150 fC, then 20 fC 50 ns later | 0, 56 and 100 pF |  | 2 |  |  | 2 (project, stretch) | schematic and extraction | CI a409ff0 |
+| ENC, delta charge | 56 pF | 3179 | 3593 | 4148 | e rms | at most 5000 (stretch 3500) | schematic and extraction | CI a409ff0 |
 | ENC, delta charge | 0 pF | 2151 | 2306 | 2484 | e rms |  | schematic | enccurve 53b62ce |
 | ENC, delta charge | 150 pF | 6979 | 8171 | 9638 | e rms |  | schematic | enccurve 53b62ce |
 | Noise at the discriminator input | 56 pF | 6.67 | 7.04 | 7.04 | mV rms |  | schematic | scurves 53b62ce |
@@ -115,34 +115,34 @@ The limits are the specification's, except those marked as the plan's or the pro
 | S-curve width, 10 fC | 56 pF, erf sigma | 1.94 | 2.09 | 2.49 | fC |  | model | scurves 53b62ce |
 | S-curve 50% point, 20 fC | 56 pF, threshold in chamber charge | 20.19 | 20.59 | 21.01 | fC |  | model | scurves 53b62ce |
 | S-curve width, 20 fC | 56 pF, erf sigma | 2.10 | 2.20 | 2.59 | fC |  | model | scurves 53b62ce |
-| Baseline shift after twenty 50 fC hits at 5 MHz | 0 to 100 pF | 0.131 | 0.264 | 0.449 | fC | at most 0.5 | schematic and extraction | CI a17a18e |
-| Output pulses for twenty 50 fC hits at 5 MHz | 0 to 100 pF |  | 20 |  |  | 20 | schematic and extraction | CI a17a18e |
+| Baseline shift after twenty 50 fC hits at 5 MHz | 0 to 100 pF | 0.132 | 0.264 | 0.449 | fC | at most 0.5 | schematic and extraction | CI a409ff0 |
+| Output pulses for twenty 50 fC hits at 5 MHz | 0 to 100 pF |  | 20 |  |  | 20 | schematic and extraction | CI a409ff0 |
 | Counting efficiency, Poisson 50 fC hits | 1 MHz, 56 pF | 0.969 | 0.969 | 0.977 |  |  | model | ratescan afacc26 |
 | Baseline shift, Poisson 50 fC hits | 1 MHz, 56 pF | -0.321 | -0.154 | -0.053 | fC |  | model | ratescan afacc26 |
 | Baseline spread, Poisson 50 fC hits | 1 MHz, 56 pF | 0.057 | 0.057 | 0.061 | fC rms |  | model | ratescan afacc26 |
 | Counting efficiency, Poisson 50 fC hits | 10 MHz, 56 pF | 0.749 | 0.767 | 0.785 |  |  | model | ratescan afacc26 |
 | Baseline shift, Poisson 50 fC hits | 10 MHz, 56 pF | -3.598 | -1.873 | -0.841 | fC |  | model | ratescan afacc26 |
 | Baseline spread, Poisson 50 fC hits | 10 MHz, 56 pF | 0.185 | 0.187 | 0.216 | fC rms |  | model | ratescan afacc26 |
-| Supply power, bias references included | idle | 2.32 | 2.67 | 3.02 | mW | at most 3 at tt | schematic and extraction | CI a17a18e |
-| Preamplifier loop phase margin | 100 pF | 60.7 | 60.7 | 67.2 | degree | at least 55 | schematic | CI a17a18e |
-| Preamplifier loop phase margin | 0 pF | 103.8 | 103.8 | 105.9 | degree | at least 45 | schematic | CI a17a18e |
-| Preamplifier loop phase margin | 56 pF | 57.7 | 57.7 | 63.1 | degree | at least 45 | schematic | CI a17a18e |
-| Restorer loop phase margin, differential mode | 56 pF | 88.9 | 88.9 | 89.0 | degree | at least 60 | schematic | CI a17a18e |
-| Restorer common-mode loop phase margin | 56 pF | 84.1 | 84.1 | 84.9 | degree | at least 60 (project) | schematic | CI a17a18e |
-| Start-up, baseline within 0.5 fC of its final value | 5 mismatch samples | 46 | 177 | 478 | µs | at most 1000 | schematic and extraction | CI a17a18e |
-| Output pulses for 20 fC after start-up | 5 mismatch samples |  | 1 |  |  | 1 | schematic and extraction | CI a17a18e |
-| Output rises while the baseline settles | 5 mismatch samples |  | 0 |  |  | at most 1 (project) | schematic and extraction | CI a17a18e |
-| Dummy preamplifier balance | quarter booster current | -0.72 | -0.43 | -0.32 | µA | -1 to 1 | schematic | CI a17a18e |
-| Threshold offset before trim, sigma | 40 mismatch samples | 0.80 | 0.88 | 0.99 | fC |  | schematic and extraction | CI a17a18e |
-| Offset before trim, mean less and plus 3 sigma, share of the trim range | 40 mismatch samples | -0.64 |  | 0.58 |  | -1 to 1 | schematic and extraction | CI a17a18e |
-| Threshold offset after trim, worst sample | 40 mismatch samples | 0.18 | 0.18 | 0.29 | fC | at most 0.5 | schematic and extraction | CI a17a18e |
-| Trim DAC mean step | 40 mismatch samples | 289 | 296 | 302 | nA |  | extraction | CI a17a18e |
-| Trim DAC smallest step, share of the mean | 40 mismatch samples | 0.88 | 0.88 | 0.99 | LSB | at least 0.5 | extraction | CI a17a18e |
-| Discriminator delay, 20 fC-sized pulse over 5 fC |  | 9.7 | 9.7 | 9.8 | ns |  | extraction | CI a17a18e |
-| Discriminator area | drawn |  | 5585 |  | µm² |  | layout | CI a17a18e |
-| Trim DAC area | drawn |  | 3777 |  | µm² |  | layout | CI a17a18e |
-| Model against transistors, peak at 50 fC | 56 pF | 0.21 | 0.21 | 1.35 | % | at most 10 | model against schematic and extraction | CI a17a18e |
-| Tail residual, 200 ns to 1 µs after 50 fC | 56 pF | 0.076 | 0.085 | 0.087 | % of peak | at most 0.1 (plan) | model | CI a17a18e |
+| Supply power, bias references included | idle | 2.32 | 2.67 | 3.02 | mW | at most 3 at tt | schematic and extraction | CI a409ff0 |
+| Preamplifier loop phase margin | 100 pF | 60.7 | 60.7 | 67.2 | degree | at least 55 | schematic | CI a409ff0 |
+| Preamplifier loop phase margin | 0 pF | 103.8 | 103.8 | 105.9 | degree | at least 45 | schematic | CI a409ff0 |
+| Preamplifier loop phase margin | 56 pF | 57.7 | 57.7 | 63.1 | degree | at least 45 | schematic | CI a409ff0 |
+| Restorer loop phase margin, differential mode | 56 pF | 88.9 | 88.9 | 89.0 | degree | at least 60 | schematic | CI a409ff0 |
+| Restorer common-mode loop phase margin | 56 pF | 84.1 | 84.1 | 84.9 | degree | at least 60 (project) | schematic | CI a409ff0 |
+| Start-up, baseline within 0.5 fC of its final value | 5 mismatch samples | 46 | 177 | 479 | µs | at most 1000 | schematic and extraction | CI a409ff0 |
+| Output pulses for 20 fC after start-up | 5 mismatch samples |  | 1 |  |  | 1 | schematic and extraction | CI a409ff0 |
+| Output rises while the baseline settles | 5 mismatch samples | 0 | 0 | 1 |  | at most 1 (project) | schematic and extraction | CI a409ff0 |
+| Dummy preamplifier balance | quarter booster current | -0.72 | -0.43 | -0.32 | µA | -1 to 1 | schematic | CI a409ff0 |
+| Threshold offset before trim, sigma | 40 mismatch samples | 1.11 | 1.22 | 1.37 | fC |  | schematic and extraction | CI a409ff0 |
+| Offset before trim, mean less and plus 3 sigma, share of the trim range | 40 mismatch samples | -0.76 |  | 0.94 |  | -1 to 1 | schematic and extraction | CI a409ff0 |
+| Threshold offset after trim, worst sample | 40 mismatch samples | 0.15 | 0.15 | 0.31 | fC | at most 0.5 | schematic and extraction | CI a409ff0 |
+| Trim DAC mean step | 40 mismatch samples | 289 | 296 | 302 | nA |  | extraction | CI a409ff0 |
+| Trim DAC smallest step, share of the mean | 40 mismatch samples | 0.88 | 0.88 | 0.99 | LSB | at least 0.5 | extraction | CI a409ff0 |
+| Discriminator delay, 20 fC-sized pulse over 5 fC |  | 9.7 | 9.7 | 9.8 | ns |  | extraction | CI a409ff0 |
+| Discriminator area | drawn |  | 5590 |  | µm² |  | layout | CI a409ff0 |
+| Trim DAC area | drawn |  | 3777 |  | µm² |  | layout | CI a409ff0 |
+| Model against transistors, peak at 50 fC | 56 pF | 0.21 | 0.21 | 1.35 | % | at most 10 | model against schematic and extraction | CI a409ff0 |
+| Tail residual, 200 ns to 1 µs after 50 fC | 56 pF | 0.076 | 0.085 | 0.087 | % of peak | at most 0.1 (plan) | model | CI a409ff0 |
 
 <!-- End of the generated table: characteristics -->
 
@@ -155,7 +155,7 @@ model's threshold scans add noise of that rms at the model's input, as a paralle
 series voltage whose densities are fitted to the spectrum, from seeded trrandom sources (the
 transistors are silent in a transient run).
 
-The ENC is 3180 to 4150 e at 56 pF (noise bench in CI a17a18e, schematic and extraction). The records of this section, the ENC curve, the
+The ENC is 3180 to 4150 e at 56 pF (noise bench in CI a409ff0, schematic and extraction). The records of this section, the ENC curve, the
 S-curves and the noise counts, were made on 53b62ce, the earlier design with the bipolar pulse,
 whose ENC at 56 pF was 3350 to 4390 e; they are made again with the noise work that follows. On
 that design the ENC rises by 38 to 56 e/pF above 56 pF (figure above, `make enccurve`; noise
@@ -185,14 +185,14 @@ when the hit arrives.
 
 The shaper's pole and zero (zero near 66 ns, pole near 3.5 ns) cancel the fast part of the chamber's
 ion tail and the differential amplifier's (zero near 620 ns, pole near 360 ns) its slow part. These
-are the netlists' design values; the model bench's fits in CI a17a18e (model against schematic and
+are the netlists' design values; the model bench's fits in CI a409ff0 (model against schematic and
 extraction) give zeros of 54 to 79 ns and 523 to 728 ns over the corners. The pairs are placed
 against the chamber current as it runs on past 1 µs, over the 4 µs of twenty hits at 5 MHz. The
 plot shows the model's and the transistors' 50 fC pulses from the model bench of the same run.
 
 Up to 150 fC a hit gives one output pulse that returns to the baseline with a small undershoot:
 the table gives the pulse count and the undershoot after 150 fC, and the double-pulse resolution
-at 80 and 60 ns, with 50 ns as a stretch (CI a17a18e). Neither is shown above 150 fC, and a 1 pC
+at 80 and 60 ns, with 50 ns as a stretch (CI a409ff0). Neither is shown above 150 fC, and a 1 pC
 hit at tt and 56 pF gives a second output pulse: after the clipped peak the difference at the
 discriminator input undershoots by 169 mV, then rises back in a slow lobe of 14 mV, within 2 mV of
 the 5 fC threshold, and the output fires again 164 ns after its first rise, for 97 ns (pulse bench
@@ -215,7 +215,7 @@ unipolar pulse has no negative lobe to balance its clipped area, so the baseline
 zero by about the rate times that area, and the charge that reaches the threshold rises by the
 same amount. The specification's burst of twenty hits at 5 MHz is far shorter than τ, so the
 restorer barely acts within it. The burst moves the baseline by what the earlier hits' running
-tails leave after the pole-zero pairs, at most 0.45 fC at ff_hot (the table above, CI a17a18e,
+tails leave after the pole-zero pairs, at most 0.45 fC at ff_hot (the table above, CI a409ff0,
 schematic and extraction).
 
 ![Rate scan](ratescan.png)
@@ -227,7 +227,7 @@ schematic and extraction).
 The tester finds the trim code once, at 27 C and 1.2 V, with the channel's own recorded 50 fC pulse
 scaled to 5 fC, and the code is then held at the corner's temperature and supply. The histograms
 show the threshold's distance from 5 fC for 40 mismatch samples at each corner, before trim (at
-code 16) and after, from the trim bench in CI a17a18e (schematic and extraction).
+code 16) and after, from the trim bench in CI a409ff0 (schematic and extraction).
 
 ## Start-up
 
@@ -245,11 +245,14 @@ ff_low_hot_wcs). The samples' mismatch gives the restorer a standing offset to p
 
 | Cell | Size | Wiring capacitance |
 |---|---|---|
-| discriminator | 59.46 × 93.94 µm | 365 fF |
+| discriminator | 59.46 × 94.01 µm | 364 fF |
 | trimdac | 48.76 × 77.46 µm | 360 fF |
 
 `layout/core.py` draws both cells (`make layout`); the sizes are its output, and the wiring
-capacitance is the extraction's figure in the CI run that the table names.
+capacitance is the extraction's figure in the CI run that the table names. Both cells pass the
+sign-off's DRC and meet the kit's Metal space beside wide lines (M1.e, M1.f and the same rules of
+Metal2 and Metal3), which the sign-off's deck does not report and `layout/spacing.py` measures in
+the tests.
 
 ![Discriminator layout](discriminator_layout.png) ![Trim DAC layout](trimdac_layout.png)
 
@@ -273,7 +276,7 @@ bench's ammeter between the preamplifier and the shaper, so only their product, 
 has a meaning.
 
 <!-- Begin of the generated table: model -->
-<!-- Written by readout/datasheet.py from the sign-off run of CI a17a18e and the records in doc/; edit the script, not the table -->
+<!-- Written by readout/datasheet.py from the sign-off run of CI a409ff0 and the records in doc/; edit the script, not the table -->
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -287,9 +290,9 @@ has a meaning.
 | tau_shaper3 | ns | 1.848 | 1.933 | 1.705 |
 | tau_tail | ns | 65.839 | 78.514 | 53.951 |
 | gain_diffamp |  | 2.184 | 2.225 | 2.093 |
-| tau_diffamp1 | ns | 362.305 | 422.196 | 307.909 |
-| tau_diffamp2 | ns | 4.827 | 5.108 | 4.498 |
-| tau_zero | ns | 623.166 | 727.748 | 523.457 |
+| tau_diffamp1 | ns | 362.304 | 422.195 | 307.908 |
+| tau_diffamp2 | ns | 4.827 | 5.107 | 4.498 |
+| tau_zero | ns | 623.165 | 727.746 | 523.456 |
 | tau_restorer | µs | 120.992 | 119.351 | 112.581 |
 | v_clip | mV | 41.350 | 29.218 | 55.827 |
 
