@@ -3,7 +3,7 @@
 
 The kit's KLayout deck checks each metal against its own wide part, whose edges lie on the
 metal's edges and shield the pairs, so the sign-off, which runs that deck, reported none of the
-M1.e misses that our cells had. This check measures each close pair directly.
+M1.e misses that our cells had. This check makes the same separation check without shielding.
 
 usage: spacing.py GDS ...   prints each miss and ends with one summary line a file
 """
@@ -22,17 +22,8 @@ RULES = [
 ]
 
 
-def overlap(edge, other):
-    """Length over which two parallel edges face each other, in database units."""
-    if edge.dy() == 0:
-        low, high = sorted((edge.p1.x, edge.p2.x)), sorted((other.p1.x, other.p2.x))
-    else:
-        low, high = sorted((edge.p1.y, edge.p2.y)), sorted((other.p1.y, other.p2.y))
-    return min(low[1], high[1]) - max(low[0], high[0])
-
-
 def misses(layout, cell, rule):
-    """Close pairs whose wide side faces the other over more than the run."""
+    """Close pairs beside the wide part of a metal, each once."""
     name, _, (number, datatype), width, run, space = rule
     units = lambda length: round(length / layout.dbu)
     metal = db.Region(cell.begin_shapes_rec(layout.layer(number, datatype)))
@@ -40,20 +31,23 @@ def misses(layout, cell, rule):
 
     # Keep the parts wider than the width
     half = units(width / 2)
-    wide_edges = metal.sized(-half).sized(half).edges()
+    wide = metal.sized(-half).sized(half)
 
-    # Measure every close pair, then keep those with a long enough wide side
-    found = []
-    close = metal.space_check(units(space), False, db.Metrics.Projection, None, units(run) + 1, None)
-    for pair in close.each():
-        for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
-            parts = db.Edges([edge]) & wide_edges
-            if any(overlap(part, other) > units(run) for part in parts.each()):
-                centre = pair.bbox().center()
-                found.append({"rule": name, "x": centre.x * layout.dbu, "y": centre.y * layout.dbu,
-                              "space": pair.distance() * layout.dbu})
-                break
-    return found
+    # Check as the kit's deck does, but unshielded; a pair of two wide lines comes twice
+    pairs = metal.separation_check(wide, units(space), False, db.Metrics.Projection, None, units(run) + 1, None,
+                                   False)
+    places = {pair.bbox(): pair.distance() for pair in pairs.each()}
+    return [{"rule": name, "x": box.center().x * layout.dbu, "y": box.center().y * layout.dbu,
+             "space": distance * layout.dbu} for box, distance in sorted(places.items(), key=lambda item: (item[0].left, item[0].bottom))]
+
+
+def cell_misses(layout, cell):
+    """Every miss of every rule in one cell."""
+    return [miss for rule in RULES for miss in misses(layout, cell, rule)]
+
+
+def describe(name, miss):
+    return f"{name}: {miss['rule']} space {miss['space']:.3f} um at ({miss['x']:.3f}, {miss['y']:.3f})"
 
 
 def check(path):
@@ -61,10 +55,7 @@ def check(path):
     layout = db.Layout()
     layout.read(path)
     cell = layout.top_cell()
-    found = []
-    for rule in RULES:
-        found += misses(layout, cell, rule)
-    return cell.name, found
+    return cell.name, cell_misses(layout, cell)
 
 
 def main():
@@ -74,7 +65,7 @@ def main():
     for path in sys.argv[1:]:
         name, found = check(path)
         for miss in found:
-            print(f"{name}: {miss['rule']} space {miss['space']:.3f} um at ({miss['x']:.3f}, {miss['y']:.3f})")
+            print(describe(name, miss))
         print(f"{name}: {len(found)} misses of {len(RULES)} wide-line spacing rules in {path}")
         total += len(found)
     sys.exit(1 if total else 0)

@@ -13,7 +13,7 @@ GDS = os.path.join(ROOT, "build", "gds")
 _spec = importlib.util.spec_from_file_location("spacing", os.path.join(ROOT, "layout", "spacing.py"))
 spacing = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(spacing)
-LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0)}
+LAYERS = {layer: number for _, layer, number, *_ in spacing.RULES}
 
 
 @pytest.mark.parametrize("cell", ["discriminator", "trimdac"])
@@ -23,7 +23,7 @@ def test_drawn_cell_meets_wide_line_spacing(cell):
     name, found = spacing.check(path)
     assert name == cell
     for miss in found:
-        print(f"{cell}: {miss['rule']} space {miss['space']:.3f} um at ({miss['x']:.3f}, {miss['y']:.3f})")
+        print(spacing.describe(cell, miss))
     assert not found
 
 
@@ -34,10 +34,7 @@ def draw(boxes):
     cell = layout.create_cell("case")
     for name, *corners in boxes:
         cell.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(*corners))
-    found = []
-    for rule in spacing.RULES:
-        found += spacing.misses(layout, cell, rule)
-    return sorted(miss["rule"] for miss in found)
+    return sorted(miss["rule"] for miss in spacing.cell_misses(layout, cell))
 
 
 RAIL = ("Metal1", 0.0, 1.0, 5.0, 2.0)

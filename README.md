@@ -224,7 +224,7 @@ the ±0.8 that this design aims at and, at ff_hot, the plan's ±0.9, inside the 
 and ±1. The trim at the hot crossings, on the seed 1 draw of an earlier layout, is in
 `doc/crossings.md` (run E).
 
-In the CI run the printed `cpu_s` of a sample was 38.9 to 60.3 s, with eight samples at once on
+In the CI run of a409ff0 the printed `cpu_s` of a sample was 38.9 to 60.3 s, with eight samples at once on
 the extracted netlists. That is above the plan's 15 to 35 s, and it is listed as `trim_cpu`: a
 search step of the extracted cells costs 1.2 to 1.5 s, and three recorded attempts to cut it are
 in the design notes.

@@ -249,7 +249,7 @@ ff_low_hot_wcs). The samples' mismatch gives the restorer a standing offset to p
 | trimdac | 48.76 × 77.46 µm | 360 fF |
 
 `layout/core.py` draws both cells (`make layout`); the sizes are its output, and the wiring
-capacitance is the extraction's figure in the CI run that the table names. Both cells pass the
+capacitance is the extraction's figure in CI a409ff0. Both cells pass the
 sign-off's DRC and meet the kit's Metal space beside wide lines (M1.e, M1.f and the same rules of
 Metal2 and Metal3), which the sign-off's deck does not report and `layout/spacing.py` measures in
 the tests.

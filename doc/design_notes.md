@@ -110,7 +110,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 **A gate line stopped short of its last finger.** The shared gate line of two DAC bias devices ended 0.11 µm before the last drain strip, so one finger floated and LVS counted 10 devices against 9. The line now runs over the strip.
 
-**Metal1 ran 0.21 µm beside wide lines.** Each row's gate line (0.31 µm wide, ending 0.49 µm above the diffusion) and each dummy's tie ran 0.21 µm below the next substrate rail (1.0 µm wide) in the discriminator, 21 places, and every dummy unit's tie (0.64 µm) ran 0.195 µm above its drain stub (0.31 µm) in the trim DAC, 60 places, against the 0.22 µm of M1.e. The sign-off passed both cells, since the kit's KLayout deck reported none of them. That deck checks the metal against the metal's own wide part, whose edges lie on the metal's edges and shield every pair: the same KLayout check with shielding off found the trim DAC's pairs. The rails now sit 0.71 µm above a row's diffusion instead of 0.7 µm, and the DAC's dummy ties start 0.125 µm below the diffusion's top instead of 0.15 µm. `layout/spacing.py` measures the wide-line spacing rules of the three metals directly, and a test runs it on both cells.
+**Metal1 ran 0.21 µm beside wide lines.** Each row's gate line (0.31 µm wide, ending 0.49 µm above the diffusion) and each dummy's tie ran 0.21 µm below the next substrate rail (1.0 µm wide) in the discriminator, 21 places, and every dummy unit's tie (0.64 µm) ran 0.195 µm above its drain stub (0.31 µm) in the trim DAC, 60 places, against the 0.22 µm of M1.e. The sign-off passed both cells, since the kit's KLayout deck reported none of them. That deck checks the metal against the metal's own wide part, whose edges lie on the metal's edges and shield every pair: the same KLayout check with shielding off found the trim DAC's pairs. The rails now sit 0.71 µm above a row's diffusion instead of 0.7 µm, and the DAC's dummy ties start 0.125 µm below the diffusion's top instead of 0.15 µm. `layout/spacing.py` makes the deck's check of the wide-line spacing rules of the three metals without shielding, and a test runs it on both cells.
 
 **The IHP PCells load outside KLayout's own path.** The script adds the kit's `python/` and `pycell4klayout-api/source/python` folders to sys.path before it imports the library `SG13_dev`, whose MOS cells are `nmos` and `pmos`.
 
